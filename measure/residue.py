@@ -1,0 +1,90 @@
+"""First-stage residue error (architecture, Benches: residue).
+
+For each input level the residue bench records the differential input at the stage-1 sampling
+instant, the differential residue at the end of amplification (just before the amplification phase
+falls) and the stage's code. The error of one level is
+
+    e = residue - (2 vin - D Vref),   D = -1, 0, +1 for codes 00, 01, 10
+
+and the figure is max |e - mean(e)| in mV: the constant offset is removed, nothing else.
+
+Used as the residue bench's post script: reads the waveforms in residue.dat from $SIGNOFF_DIR
+(ngspice wrdata: vinp vinn o1p o1n p1e p2e s1c1 s1c0), takes each level's input at the 50% fall
+of p1e (stage 1 samples), its residue and code at the next 50% fall of p2e (stage 2 samples: the
+end of amplification), and prints err_mv, the removed offset and the worst level's input.
+"""
+import os
+import sys
+
+import numpy as np
+
+from measure.codes import MeasureError, Record, crossings, logic_levels, sample_at
+
+VREF = 0.5
+FIRST = 10       # start-up periods before the first level
+LEVELS = 28      # 24 even levels and 4 beside the nominal thresholds
+
+
+def stage_d(c1, c0):
+    """D of a stage's code: 10 -> +1, 01 -> 0, 00 -> -1; 11 cannot leave a stage and is an error."""
+    c1 = np.asarray(c1, dtype=int)
+    c0 = np.asarray(c0, dtype=int)
+    if np.any((c1 == 1) & (c0 == 1)):
+        raise MeasureError("a stage emitted code 11")
+    if np.any((c1 < 0) | (c1 > 1) | (c0 < 0) | (c0 > 1)):
+        raise MeasureError("a code bit is neither 0 nor 1")
+    return np.where(c1 == 1, 1, np.where(c0 == 1, 0, -1))
+
+
+def residue_error_mv(vin, vres, d, vref=VREF):
+    """Largest residue error after removing the mean, in mV, and the mean itself (mV)."""
+    vin = np.asarray(vin, dtype=float)
+    vres = np.asarray(vres, dtype=float)
+    d = np.asarray(d, dtype=float)
+    if not (vin.shape == vres.shape == d.shape) or vin.size < 2:
+        raise MeasureError("residue: inputs differ in length or hold fewer than 2 levels")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vres))):
+        raise MeasureError("residue: a value is not finite")
+    e = vres - (2.0 * vin - d * vref)
+    mean = float(np.mean(e))
+    dev = e - mean
+    worst = int(np.argmax(np.abs(dev)))
+    return float(np.abs(dev[worst]) * 1e3), mean * 1e3, worst
+
+
+def levels_from_record(rec, vdd, first=FIRST, count=LEVELS):
+    """Per level: input at stage 1's sampling instant, residue and D at the end of amplification."""
+    half = vdd / 2.0
+    t_s = crossings(rec.t, rec["p1e"], half, "fall")
+    t_e = crossings(rec.t, rec["p2e"], half, "fall")
+    if len(t_s) < first + count:
+        raise MeasureError(f"only {len(t_s)} sampling instants; {first + count} needed")
+    t_s = t_s[first:first + count]
+    k = np.searchsorted(t_e, t_s)
+    if np.any(k >= len(t_e)):
+        raise MeasureError("a level has no end of amplification after it")
+    t_a = t_e[k]
+    vin = sample_at(rec.t, rec["vinp"] - rec["vinn"], t_s)
+    vres = sample_at(rec.t, rec["o1p"] - rec["o1n"], t_a)
+    c1 = logic_levels(sample_at(rec.t, rec["s1c1"], t_a), vdd, "s1c1")
+    c0 = logic_levels(sample_at(rec.t, rec["s1c0"], t_a), vdd, "s1c0")
+    return vin, vres, stage_d(c1, c0)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    vin, vres, d = levels_from_record(Record(os.path.join(folder, "residue.dat")), vdd)
+    err, mean, worst = residue_error_mv(vin, vres, d)
+    print(f"err_mv = {err:.4f}")
+    print(f"offset_mv = {abs(mean):.4f}")
+    print(f"worst_vin_mv = {vin[worst] * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        sys.exit(f"residue: {e}")

@@ -1,0 +1,16 @@
+// bilby-range: the correction logic as ngspice's d_cosim sees it (one input vector, one output
+// vector; kit notes). in = {rst_n, clk, c[14:0]}, out = d[7:0]. Only the transistor run uses it.
+
+`timescale 1ns / 1ps
+
+module bilby_cosim (
+    input  logic [16:0] in,
+    output logic [7:0]  out
+);
+  bilby_correct u_correct (
+      .clk  (in[15]),
+      .rst_n(in[16]),
+      .c    (in[14:0]),
+      .d    (out)
+  );
+endmodule

@@ -1,0 +1,86 @@
+"""Tests of measure/residue.py."""
+import numpy as np
+import pytest
+
+from measure import residue as mr
+
+
+def test_stage_d_mapping():
+    assert list(mr.stage_d([1, 0, 0], [0, 1, 0])) == [1, 0, -1]
+    with pytest.raises(mr.MeasureError):
+        mr.stage_d([1], [1])
+
+
+def test_ideal_residue_is_zero_and_offset_removed():
+    vin = np.array([-0.4, -0.1, 0.0, 0.2, 0.4])
+    d = np.array([-1, 0, 0, 1, 1])
+    vres = 2 * vin - d * 0.5 + 0.003          # a constant 3 mV offset only
+    err, mean, _ = mr.residue_error_mv(vin, vres, d)
+    assert err == pytest.approx(0.0, abs=1e-9)
+    assert mean == pytest.approx(3.0)
+
+
+def test_known_gain_error_and_sign_of_d():
+    vin = np.array([-0.2, 0.0, 0.2])
+    d = np.array([-1, 0, 1])
+    vres = 2 * vin - d * 0.5
+    vres[2] += 0.0015                          # one level 1.5 mV high
+    err, _, worst = mr.residue_error_mv(vin, vres, d)
+    assert err == pytest.approx(1.0, abs=1e-6)  # 1.5 mV less the mean of 0.5 mV
+    assert worst == 2
+    # a swapped D sign is a 1 V error, not a small one
+    err_swapped, _, _ = mr.residue_error_mv(vin, 2 * vin + d * 0.5, d)
+    assert err_swapped > 300
+    # the same deviation in the other order is found too
+    err2, _, worst2 = mr.residue_error_mv(vin[::-1], vres[::-1], d[::-1])
+    assert err2 == pytest.approx(1.0, abs=1e-6) and worst2 == 0
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(mr.MeasureError):
+        mr.residue_error_mv([0.1], [0.2], [0])
+    with pytest.raises(mr.MeasureError):
+        mr.residue_error_mv([0.1, 0.2], [0.2, float("nan")], [0, 0])
+
+
+def _record(tmp_path, levels, gain=2.0, missing=None):
+    """A made-up residue run: one level a period, ideal stage of the given gain."""
+    vdd, n_per, per = 1.8, 10 + len(levels) + 1, 80    # 80 points a period, 0.5 ns apart
+    t = np.arange(n_per * per) * 0.5e-9
+    i = np.arange(len(t)) % per
+    p = np.arange(len(t)) // per
+    lev = np.array([0.0] * 10 + list(levels) + [0.0])[p]
+    d = np.where(lev > 0.125, 1, np.where(lev > -0.125, 0, -1))
+    res = gain * lev - d * 0.5
+    cols = {
+        "vinp": 0.9 + lev / 2, "vinn": 0.9 - lev / 2,
+        "o1p": 0.9 + res / 2, "o1n": 0.9 - res / 2,
+        "p1e": np.where((i >= 1) & (i <= 37), vdd, 0.0),      # falls near 18.75 ns
+        "p2e": np.where((i >= 41) & (i <= 77), vdd, 0.0),     # falls near 38.75 ns
+        "s1c1": np.where(d == 1, vdd, 0.0), "s1c0": np.where(d == 0, vdd, 0.0),
+    }
+    if missing:
+        del cols[missing]
+    path = tmp_path / "residue.dat"
+    with open(path, "w") as f:
+        f.write("time " + " ".join(cols) + "\n")
+        for k in range(len(t)):
+            f.write(f"{t[k]:.9e} " + " ".join(f"{cols[c][k]:.7e}" for c in cols) + "\n")
+    return mr.Record(path)
+
+
+def test_levels_from_record_known_gain_error(tmp_path):
+    levels = [-0.4, -0.2, 0.0, 0.2, 0.4]
+    vin, vres, d = mr.levels_from_record(_record(tmp_path, levels), 1.8, count=len(levels))
+    assert np.allclose(vin, levels) and list(d) == [-1, -1, 0, 1, 1]
+    assert mr.residue_error_mv(vin, vres, d)[0] == pytest.approx(0.0, abs=1e-3)
+    # a gain of 1.99 instead of 2 leaves 0.01 * vin: 4 mV at the ends, less its mean of 0
+    vin, vres, d = mr.levels_from_record(_record(tmp_path, levels, gain=1.99), 1.8, count=len(levels))
+    assert mr.residue_error_mv(vin, vres, d)[0] == pytest.approx(4.0, abs=0.01)
+
+
+def test_levels_from_record_missing_column_or_levels(tmp_path):
+    with pytest.raises(mr.MeasureError):
+        mr.levels_from_record(_record(tmp_path, [0.1, 0.2], missing="p2e"), 1.8, count=2)
+    with pytest.raises(mr.MeasureError):
+        mr.levels_from_record(_record(tmp_path, [0.1, 0.2]), 1.8, count=5)
