@@ -42,5 +42,9 @@ flow:
 conv-hand:
 	$(PYTHON) benches/conv.py --hand $(CORNER)
 
+# Each block's shortest bench at the specification's crossings, outside CI; writes docs/crossings.md
+crossings:
+	$(PYTHON) benches/crossings.py
+
 clean:
 	rm -rf build spec

@@ -50,7 +50,7 @@ def compile_logic(work):
 def agreement(work, header_text, vdd, temp, netlist_text, rec, fig):
     """Largest code difference between the model and the transistors on the same samples."""
     char.characterize(os.path.join(work, "char"), header_text, netlist_text, vdd, temp, PERIOD)
-    vdiff = rec["vinp"] - rec["vinn"]
+    vdiff = rec["sinp"] - rec["sinn"]
     slope_all = np.gradient(vdiff, rec.t)
     slope = codes.sample_at(rec.t, slope_all, fig["t_s"])
     vin_file = os.path.join(work, "model_vin.txt")

@@ -56,15 +56,15 @@ set num_threads=1
 * time; xtrtol keeps the same time-step control as every other bench. KLU: about 35% faster here.
 set xtrtol=7
 option klu
-save vinp vinn dclk xcore.p1e vsup#branch d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
+save sinp sinn dclk xcore.p1e vsup#branch d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 * 117 periods: 10 of start-up, 100 counted, 6 of latency, 1 to read the last word
 tran 0.1n 4.68u 0 0.2n
-linearize vinp vinn dclk xcore.p1e vsup#branch d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
+linearize sinp sinn dclk xcore.p1e vsup#branch d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 let pse1 = v(xcore.p1e)
 let ivdd = -vsup#branch
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata conv.dat vinp vinn dclk pse1 ivdd d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
+wrdata conv.dat sinp sinn dclk pse1 ivdd d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 .endc
 .end

@@ -6,9 +6,10 @@
 * thresholds +/-125 mV (design review of the plan, second round, case 2: the least settling time
 * is left where a comparator decides slowly), one level a period after 10 periods of start-up.
 * The input changes 25 ns into the period before its own, while stage 1 amplifies.
-* measure/residue.py (post script) reads residue.dat: the input at each stage-1 sampling instant
-* (50% fall of p1e), and the residue and stage-1 code at the end of amplification (50% fall of
-* p2e, when stage 2 samples), and prints err_mv = max |residue - (2 vin - D Vref) - mean|.
+* measure/residue.py (post script) reads residue.dat: the source's input at each stage-1 sampling
+* instant (50% fall of p1e), and the residue and stage-1 code at the end of amplification (p2e's
+* fall at 90% of vdd, just before stage 2's top plates open), and prints
+* err_mv = max |residue - (2 vin - D Vref) - mean|.
 *
 * Sources are the bench's, each through a real impedance: the input 100 ohm a side, the references
 * 10 ohm a pin, the clock 50 ohm with 200 ps edges.
@@ -107,12 +108,12 @@ CWP2EB p2eb vss 300f
 .control
 set num_threads=1
 option klu
-save vinp vinn o1p o1n p1e p2e s1c1 s1c0
+save sinp sinn o1p o1n p1e p2e s1c1 s1c0
 tran 0.05n 1560n 0 0.2n
-linearize vinp vinn o1p o1n p1e p2e s1c1 s1c0
+linearize sinp sinn o1p o1n p1e p2e s1c1 s1c0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata residue.dat vinp vinn o1p o1n p1e p2e s1c1 s1c0
+wrdata residue.dat sinp sinn o1p o1n p1e p2e s1c1 s1c0
 .endc
 .end

@@ -1,23 +1,56 @@
-* bilby-range ron: on-resistance of the MDAC's sampling switch over the input swing (design review R8)
+* bilby-range ron: on-resistance of the MDAC's bootstrapped sampling switch over the input swing (design review R8)
 *
-* The sampling transmission gate (nfet_01v8_lvt 16 um + pfet_01v8 16 um, L = 0.15 um) held on by
-* vdd, with its channel swept over 0.4 to 1.4 V; 10 mV across it. Prints the resistance at the
-* 0.9 V common mode and the largest over one side's swing, 0.65 to 1.15 V.
+* One mdac_bsw (ip/mdac.spice) clocked as in the converter: ps high for 19 ns of each 40 ns period,
+* then a 0.5 ns gap, pa high for 19 ns (psb the complement of ps), each from a 50 ohm source with
+* 200 ps edges. A dc sweep cannot boost a capacitor, so this is a transient: the channel level
+* (node a) steps from 0.40 to 1.40 V in 0.05 V steps, one level a period after one period of
+* warm-up, each step made while the switch is open; b is held 10 mV above a. The on-resistance is
+* 10 mV over the current through the switch averaged over the last 4 ns of each ps phase (the gate
+* is boosted within about 1 ns of ps rising). Prints the resistance at the 0.9 V common mode and
+* the largest over one side's swing, 0.65 to 1.15 V.
 
 .include $ROOT/ip/mdac.spice
 
 Vsup vdd 0 {vdd}
-Vc c 0 {vdd}
-Vcb cb 0 0
-Va a 0 0.9
+Vps sps 0 pulse(0 {vdd} 0.5n 200p 200p 18.8n 40n)
+Vpsb spsb 0 pulse({vdd} 0 0.5n 200p 200p 18.8n 40n)
+Vpa spa 0 pulse(0 {vdd} 20.5n 200p 200p 18.8n 40n)
+Rps sps ps 50
+Rpsb spsb psb 50
+Rpa spa pa 50
+Va a 0 pwl(
++ 0 0.40 60.2n 0.40 60.4n 0.45 100.2n 0.45 100.4n 0.50 140.2n 0.50 140.4n 0.55
++ 180.2n 0.55 180.4n 0.60 220.2n 0.60 220.4n 0.65 260.2n 0.65 260.4n 0.70
++ 300.2n 0.70 300.4n 0.75 340.2n 0.75 340.4n 0.80 380.2n 0.80 380.4n 0.85
++ 420.2n 0.85 420.4n 0.90 460.2n 0.90 460.4n 0.95 500.2n 0.95 500.4n 1.00
++ 540.2n 1.00 540.4n 1.05 580.2n 1.05 580.4n 1.10 620.2n 1.10 620.4n 1.15
++ 660.2n 1.15 660.4n 1.20 700.2n 1.20 700.4n 1.25 740.2n 1.25 740.4n 1.30
++ 780.2n 1.30 780.4n 1.35 820.2n 1.35 820.4n 1.40 )
 Vab b a 0.01
-XSW a b c cb vdd 0 mdac_tg wn=16 wp=16
+XSW a b ps psb pa vdd 0 mdac_bsw
 
 .control
-dc Va 0.4 1.4 0.01
-let ron = 0.01 / abs(i(Vab))
-meas dc ron_mid_ohm find ron at=0.9
-meas dc ron_max_ohm max ron from=0.65 to=1.15
+save i(Vab)
+tran 0.02n 880n
+linearize i(Vab)
+let iab = i(Vab)
+let ron_mid_ohm = 0
+let ron_max_ohm = 0
+* level k (period k, k = 1..21) is 0.40 + 0.05 (k - 1) V: 0.65 V is k = 6, 0.9 V k = 11, 1.15 V k = 16
+* samples every 0.02 ns: the window 15.5 to 19.5 ns into period k is points 2000 k + 775 .. 975
+let k = 1
+while k <= 21
+  let i1 = 2000 * k + 775
+  let i2 = 2000 * k + 975
+  let r = 0.01 / abs(mean(iab[i1,i2]))
+  if k = 11
+    let ron_mid_ohm = r
+  end
+  if k >= 6 & k <= 16 & r > ron_max_ohm
+    let ron_max_ohm = r
+  end
+  let k = k + 1
+end
 echo "ron_mid_ohm = $&ron_mid_ohm"
 echo "ron_max_ohm = $&ron_max_ohm"
 .endc

@@ -18,7 +18,9 @@
 * and sumn its non-inverting input (ota inp); stage.spice wires it so.
 *
 * Switches are transmission gates with nfet_01v8_lvt n-devices (design review R8: at ss_cold and
-* 1.7 V a plain nfet_01v8 and pfet_01v8 are both near threshold with the channel at 0.9 V).
+* 1.7 V a plain nfet_01v8 and pfet_01v8 are both near threshold with the channel at 0.9 V), except
+* the four input sampling switches, which are bootstrapped (mdac_bsw below): a plain gate cannot
+* reach the tracking budget there at any sensible width (architecture, Budgets: code error).
 
 * Transmission gate: a--b closed while c is high (cb is its complement).
 * wn, wp: widths in um; L = 0.15 um (minimum) for the least on-resistance per gate charge.
@@ -26,6 +28,65 @@
 XMN a c b vss sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP a cb b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends mdac_tg
+
+* Bootstrapped sampling switch: a--b closed while ps is high (a = the input, b = a bottom plate).
+* One nfet_01v8_lvt (MS) whose gate g is driven to v(a) + about 0.9 vdd while ps is high, so its
+* on-resistance hardly depends on the input level. The boost capacitor CB (top t, bottom x) is
+* charged to vdd from the supply while the stage amplifies (pa: x to vss, t to vdd through MPT);
+* on ps it is placed between the input and the gate, so the input only lifts its bottom plate.
+* Phases used: ps and psb (the switch's own), pa (x to vss only while pa, so that x is never
+* grounded while MNA still connects it to the input: ps and pa never overlap).
+* Turn-on (ps rises): MNK and MNG1 first pull g from vdd to about vdd - Vt, which turns MNA on and
+* MPT off before the capacitor gives its charge (without this head start x floats while CB charges
+* g and dips 0.3 to 0.4 V below vss); MNP1 pulls p to x, MPG connects t to g, MNA lifts x to v(a), and
+* MNP2 then holds p at x. Turn-off (ps falls): MPP pulls p to vdd (MPG off), MNG2 and MNG1 pull g
+* to vss (MS, MNA, MNP2 off; t falls back to vdd through MPT), well inside the 0.3 ns gap before pa.
+* Device voltages, steady state, with v(a) = vin in the signal range 0.6..1.2 V and V = the boosted
+* gate drive (about 0.9 vdd): every gate-source, gate-drain and drain-source voltage stays within
+* vdd (MNG1's drain-source, vin + V - m, would pass vdd only above about vin = 1.3 V);
+* what exceeds vdd is gate-to-substrate on MS, MNA, MNP2 (g up to vin + V, about 3.0 V at
+* ff_cold) and the drain junctions on g and t (MNG1, MPT/MPG n-well at t) reverse-biased to vin + V.
+* On the turn-off edge MNG1 carries the discharge of g with up to vdd + 0.3 V drain-source for
+* under 0.1 ns at vin = 1.2 V (ss_cold); MPP and MNP1 see up to vdd + 0.1 V gate-drain on the
+* turn-on edge while x dips about 0.1 V below vss (transients of bench ron's circuit).
+* pfet bodies: MPP at vdd; MPT and MPG at t, in their own n-well (t is their source whenever it is
+* above vdd). nfet bodies at vss.
+.subckt mdac_bsw a b ps psb pa vdd vss
+* MS 16 um, L min: 55 ohm at tt and 78 ohm at ss_hot, 1.7 V (the worst corner), flat within 5%
+* over 0.65..1.15 V (bench ron); the same width as the gate it replaces, so about the same charge
+* injection, which bottom-plate sampling makes signal-independent anyway. vgs = vgd = V.
+XMS a g b vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* CB 4 x 75 fF, separate units: large against what g carries (MS gate, MNA, MNP2, MPT, junctions),
+* so the gate drive V is about 0.9 vdd (1.51 to 1.55 V at ss_cold, 1.7 V; bench ron's transient).
+XCB1 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XCB2 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XCB3 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XCB4 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+* MPT 2 um: recharges CB from vdd while g is low (with MNX: within 1 mV in about 4 ns of pa's 19 ns).
+*   on: vgs = -vdd; boosted: source t = vin + V, gate g = t, drain vdd: vsd = vin.
+XMPT vdd g t t sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MPG 2 um: connects t to g while ps; small so that g rises no faster than MNA can follow with x.
+*   boosted: vsg = t - p = V; off: t = vdd, g = 0, p = vdd: vsd = vdd.
+XMPG g p t t sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MNA 4 um lvt: lifts x to the input while g is high. vgs = V, vds = 0.
+XMNA x g a vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MNX 2 um: x to vss during pa only. vds <= vin (x floats near vss in the gaps).
+XMNX x pa vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MPP 1 um: p to vdd while ps is low (keeps MPG off). vsd = vdd - vin while ps is high.
+XMPP p ps vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MNP1 1 um: pulls p to x when ps rises (starts the boost). vgs <= vdd, vds <= vdd.
+XMNP1 p ps x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MNP2 1 um: holds p at x while g is high, so MPG sees vsg = V, not vin + V. vgs = V.
+XMNP2 p g x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MNG1 4 um, gate at vdd: shields m from g (m <= vdd - Vt while g is boosted: vds = vin + V - m,
+* about 1.5 V at vin = 1.15 V, above vdd only for vin above about 1.3 V; vgd = vin + V - vdd < vin);
+* wider than MNG2 so that g follows m down closely on the turn-off edge.
+XMNG1 g vdd m vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MNG2 2 um: pulls g to vss through MNG1 while psb is high (g near vss about 0.2 ns after ps falls).
+XMNG2 m psb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MNK 2 um: head start of g from vdd through MNG1 while ps is high. vds = vdd - m <= vdd.
+XMNK vdd ps m vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends mdac_bsw
 
 .subckt mdac inp inn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab sp spb sn snb sz szb vdd vss
 * --- capacitors: 4 units of 75 fF each (w = l = 5.97 um drawn; the model adds 0.15 um to each side: 2 fF/um2 x 6.12 um x 6.12 um) ---
@@ -50,21 +111,29 @@ XCFN2 sumn bfn sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XCFN3 sumn bfn sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XCFN4 sumn bfn sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
-* --- sampling switches (ps): each 300 fF array tracks the input through its own gate ---
-* 16/16 um: 190 ohm at tt with the channel at 0.9 V (630 ohm at the swing ends), so the tracking
-* lag at typical stays near the architecture's 0.17 ns (Budgets: code error). At ss_cold, 1.7 V the
-* same gate reads 1.0 kohm at 0.9 V and 5.5 kohm near 1.0 V, where both devices are near threshold
-* (bench ron; design review R8): a plain gate cannot reach the budget there at any sensible width
-* (24/24 um still reads 3.7 kohm), which is why the input switches are to be bootstrapped.
-XSSP inp bsp ps psb vdd vss mdac_tg wn=16 wp=16
-XSFP inp bfp ps psb vdd vss mdac_tg wn=16 wp=16
-XSSN inn bsn ps psb vdd vss mdac_tg wn=16 wp=16
-XSFN inn bfn ps psb vdd vss mdac_tg wn=16 wp=16
+* --- sampling switches (ps): each 300 fF array tracks the input through its own bootstrapped switch ---
+* The transmission gates that stood here (16/16 um) read 190 ohm at tt but 1.0 kohm at ss_cold, 1.7 V
+* with the channel at 0.9 V and 5.5 kohm near 1.0 V (bench ron; design review R8). The bootstrapped
+* switch reads 41 to 78 ohm over the corners, within 5% over the swing (bench ron).
+XSSP inp bsp ps psb pa vdd vss mdac_bsw
+XSFP inp bfp ps psb pa vdd vss mdac_bsw
+XSSN inn bsn ps psb pa vdd vss mdac_bsw
+XSFN inn bfn ps psb pa vdd vss mdac_bsw
 
-* --- top-plate switches (pse, opened first): summing nodes to vcmi while sampling ---
-* 2/2 um: they carry no signal current once settled; small keeps their (common-mode) injection small
-XTP sump vcmi pse pseb vdd vss mdac_tg wn=2 wp=2
-XTN sumn vcmi pse pseb vdd vss mdac_tg wn=2 wp=2
+* --- top-plate switches (pse, opened first): summing nodes at vcmi while sampling ---
+* While the input moves, each side's 600 fF draws C dv/dt through the top plates, so their
+* switches are part of the sampling network's time constant exactly as the bottom switches are.
+* That current is differential (the input's common mode is steady): a 16/16 um gate shorting sump
+* to sumn carries it (190 ohm at tt: a differential time constant of about 0.06 ns). 2/2 um gates
+* here gave a 1.1 ns lag in the whole converter at tt (4 LSB at the sine's zero crossings).
+* 8/8 um gates to vcmi restore the common level: each amplification leaves the top plates up to
+* 200 mV away from vcmi, and 2/2 um gates (kilohms at the slow corners) still held part of it at
+* the next sampling instant, so the sampled charge remembered the previous period (10.9 mV of
+* residue error at ss_hot, 298 mV at ss_cold; 0.43 and 2.6 mV with 8/8 um; docs/design-notes.md).
+* Their charge injection is signal-independent: the nodes sit at vcmi whatever the input.
+XTP sump vcmi pse pseb vdd vss mdac_tg wn=8 wp=8
+XTN sumn vcmi pse pseb vdd vss mdac_tg wn=8 wp=8
+XTD sump sumn pse pseb vdd vss mdac_tg wn=16 wp=16
 
 * --- output reset while idle (ps): outp to outn ---
 * 2/2 um: about 1 kohm discharges 1.2 pF a side in a few ns out of 19 ns

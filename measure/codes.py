@@ -4,6 +4,9 @@
 
 with v the differential input at the stage-1 sampling instant: the 50% fall of stage 1's early
 sampling phase (pse = p1e), read from the same run. Nothing is fitted: no delay, gain or offset.
+The input is the bench source's own voltage (sinp - sinn, behind the 100 ohm a side): the
+converter's pins are kicked by its own switches as they open, right after the sample is taken,
+and the converter answers for that kick and for the 100 ohm tracking lag alike.
 
 The transistor run writes one table (ngspice wrdata after linearize: time, then named columns).
 From it this module finds the sampling instants, the input there, the output word LATENCY
@@ -126,7 +129,7 @@ def converter_figures(rec, vdd, period, latency, first, count, vref=VREF):
     if len(t_s) < first + count:
         raise MeasureError(f"only {len(t_s)} sampling instants; {first + count} needed")
     t_s = t_s[first:first + count]
-    vin = sample_at(rec.t, rec["vinp"] - rec["vinn"], t_s)
+    vin = sample_at(rec.t, rec["sinp"] - rec["sinn"], t_s)
     # each sample belongs to the period begun by the last dclk rising edge before it
     k = np.searchsorted(t_r, t_s) - 1
     if np.any(k < 0) or np.any(k + latency >= len(t_r)):

@@ -9,9 +9,14 @@ falls) and the stage's code. The error of one level is
 and the figure is max |e - mean(e)| in mV: the constant offset is removed, nothing else.
 
 Used as the residue bench's post script: reads the waveforms in residue.dat from $SIGNOFF_DIR
-(ngspice wrdata: vinp vinn o1p o1n p1e p2e s1c1 s1c0), takes each level's input at the 50% fall
-of p1e (stage 1 samples), its residue and code at the next 50% fall of p2e (stage 2 samples: the
-end of amplification), and prints err_mv, the removed offset and the worst level's input.
+(ngspice wrdata: sinp sinn o1p o1n p1e p2e s1c1 s1c0) and prints err_mv, the removed offset and
+the worst level's input. For each level:
+  - the input is the bench source's own voltage (sinp - sinn, behind the 100 ohm), at the 50% fall
+    of p1e: the converter's pins are kicked by its own switches as they open, right after the
+    sample is taken, and that kick is not the signal;
+  - the residue and the stage's code are read at the end of amplification, where p2e's fall
+    crosses 90% of vdd: the next stage's top-plate switches are still closed there, so the value
+    is the one that stage is about to hold, before their opening kicks the output.
 """
 import os
 import sys
@@ -52,11 +57,13 @@ def residue_error_mv(vin, vres, d, vref=VREF):
     return float(np.abs(dev[worst]) * 1e3), mean * 1e3, worst
 
 
+END_LEVEL = 0.9   # share of vdd on p2e's falling edge where the residue is read
+
+
 def levels_from_record(rec, vdd, first=FIRST, count=LEVELS):
     """Per level: input at stage 1's sampling instant, residue and D at the end of amplification."""
-    half = vdd / 2.0
-    t_s = crossings(rec.t, rec["p1e"], half, "fall")
-    t_e = crossings(rec.t, rec["p2e"], half, "fall")
+    t_s = crossings(rec.t, rec["p1e"], vdd / 2.0, "fall")
+    t_e = crossings(rec.t, rec["p2e"], END_LEVEL * vdd, "fall")
     if len(t_s) < first + count:
         raise MeasureError(f"only {len(t_s)} sampling instants; {first + count} needed")
     t_s = t_s[first:first + count]
@@ -64,7 +71,7 @@ def levels_from_record(rec, vdd, first=FIRST, count=LEVELS):
     if np.any(k >= len(t_e)):
         raise MeasureError("a level has no end of amplification after it")
     t_a = t_e[k]
-    vin = sample_at(rec.t, rec["vinp"] - rec["vinn"], t_s)
+    vin = sample_at(rec.t, rec["sinp"] - rec["sinn"], t_s)
     vres = sample_at(rec.t, rec["o1p"] - rec["o1n"], t_a)
     c1 = logic_levels(sample_at(rec.t, rec["s1c1"], t_a), vdd, "s1c1")
     c0 = logic_levels(sample_at(rec.t, rec["s1c0"], t_a), vdd, "s1c0")

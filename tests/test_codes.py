@@ -75,7 +75,7 @@ def _synthetic_run(tmp_path, latency=6, shift=0, power_ma=5.0, garble=False):
     i = np.arange(len(t)) % 80                       # 80 points a period, integer phase
     dclk = np.where(i < 40, vdd, 0.0)
     pse1 = np.where((i >= 1) & (i <= 37), vdd, 0.0)  # falls between 18.5 and 19.0 ns
-    cols = {"vinp": 0.9 + vin / 2, "vinn": 0.9 - vin / 2, "dclk": dclk, "pse1": pse1}
+    cols = {"sinp": 0.9 + vin / 2, "sinn": 0.9 - vin / 2, "dclk": dclk, "pse1": pse1}
     samp = np.arange(n_per) * T + 18.75e-9   # the 50% fall of pse1 between samples
     code = mc.ideal_code(0.45 * np.sin(2 * np.pi * 3.25e6 * samp))
     period_idx = np.arange(len(t)) // 80 - (latency + shift)

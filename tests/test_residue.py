@@ -53,7 +53,7 @@ def _record(tmp_path, levels, gain=2.0, missing=None):
     d = np.where(lev > 0.125, 1, np.where(lev > -0.125, 0, -1))
     res = gain * lev - d * 0.5
     cols = {
-        "vinp": 0.9 + lev / 2, "vinn": 0.9 - lev / 2,
+        "sinp": 0.9 + lev / 2, "sinn": 0.9 - lev / 2,
         "o1p": 0.9 + res / 2, "o1n": 0.9 - res / 2,
         "p1e": np.where((i >= 1) & (i <= 37), vdd, 0.0),      # falls near 18.75 ns
         "p2e": np.where((i >= 41) & (i <= 77), vdd, 0.0),     # falls near 38.75 ns
@@ -77,6 +77,28 @@ def test_levels_from_record_known_gain_error(tmp_path):
     # a gain of 1.99 instead of 2 leaves 0.01 * vin: 4 mV at the ends, less its mean of 0
     vin, vres, d = mr.levels_from_record(_record(tmp_path, levels, gain=1.99), 1.8, count=len(levels))
     assert mr.residue_error_mv(vin, vres, d)[0] == pytest.approx(4.0, abs=0.01)
+
+
+def test_residue_read_before_the_next_stage_kicks(tmp_path, monkeypatch):
+    """The residue is read where p2e's fall crosses 90% of vdd, not at 50%: a kick on o1p that
+    starts after the 90% point and before the 50% point must not be seen."""
+    levels = [-0.4, 0.0, 0.4]
+    rec = _record(tmp_path, levels)
+    i = np.arange(len(rec.t)) % 80
+    p2e = rec["p2e"].copy()
+    p2e[i == 78] = 0.70 * 1.8          # 90% crossing between points 77 and 78
+    p2e[i == 79] = 0.55 * 1.8          # 50% crossing between points 79 and the next 0
+    rec.v["p2e"] = p2e
+    lev = rec["sinp"] - rec["sinn"]
+    o1p = rec["o1p"].copy()
+    kick = (i >= 79) | (i == 0)
+    o1p[kick] += 0.01 * lev[kick]       # 4 mV at +/-0.4 V, so not removed as an offset
+    rec.v["o1p"] = o1p
+    vin, vres, d = mr.levels_from_record(rec, 1.8, count=len(levels))
+    assert mr.residue_error_mv(vin, vres, d)[0] == pytest.approx(0.0, abs=1e-3)
+    monkeypatch.setattr(mr, "END_LEVEL", 0.5)
+    vin, vres, d = mr.levels_from_record(rec, 1.8, count=len(levels))
+    assert mr.residue_error_mv(vin, vres, d)[0] > 3.0
 
 
 def test_levels_from_record_missing_column_or_levels(tmp_path):

@@ -132,7 +132,7 @@ def _cmp_trip(work, vdd):
     if len(t_s) < 4 + 61 + 1:
         raise MeasureError("comparator characterization ended early")
     t_s = t_s[4:4 + 61 + 1]
-    vin = sample_at(rec.t, rec["vinp"] - rec["vinn"], t_s[:-1])
+    vin = sample_at(rec.t, rec["sinp"] - rec["sinn"], t_s[:-1])
     q = logic_levels(sample_at(rec.t, rec["q"], t_s[1:]), vdd, "q")
     return trip_point(vin, q)
 

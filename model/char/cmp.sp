@@ -163,12 +163,12 @@ XMB7 ib7 ib7 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=
 .control
 set num_threads=1
 option klu
-save vinp vinn p1e q
+save sinp sinn p1e q
 tran 0.05n TSTOP 0 0.2n
-linearize vinp vinn p1e q
+linearize sinp sinn p1e q
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata cmp.dat vinp vinn p1e q
+wrdata cmp.dat sinp sinn p1e q
 .endc
 .end

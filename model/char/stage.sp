@@ -99,12 +99,12 @@ CWP2EB p2eb vss 300f
 .control
 set num_threads=1
 option klu
-save vinp vinn o1p o1n p1e p2e s1c1 s1c0
+save sinp sinn o1p o1n p1e p2e s1c1 s1c0
 tran 0.05n TSTOP 0 0.2n
-linearize vinp vinn o1p o1n p1e p2e s1c1 s1c0
+linearize sinp sinn o1p o1n p1e p2e s1c1 s1c0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata stage.dat vinp vinn o1p o1n p1e p2e s1c1 s1c0
+wrdata stage.dat sinp sinn o1p o1n p1e p2e s1c1 s1c0
 .endc
 .end

@@ -1,0 +1,60 @@
+# bilby-range datasheet
+
+8-bit, 25 MS/s pipeline ADC IP on SKY130 (1.8 V devices, MIM capacitors, sky130_fd_sc_hd cells).
+Status: first cut, schematic only. Every figure below names the run that made it and whether it
+comes from transistors (schematic) or from the model; nothing is drawn or extracted yet, so no
+figure is "extracted". Only a `signoff run` whose last line is SIGNOFF PASS is signed off; this
+version is not (signoff/pending lists what is unmet).
+
+## Interface
+
+| Pin | Level | Note |
+|---|---|---|
+| vinp, vinn | 0.9 V +/- 0.25 V each (+/-0.5 V differential full scale) | driven through 100 ohm a side; bottom-plate sampled by stage 1 on the fall of p1e |
+| refp, refn | 1.15 V, 0.65 V (Vref = 0.5 V) | from a buffer, 10 ohm a pin |
+| clk | 25 MHz, 0 / vdd | 50 ohm, 200 ps edges |
+| vdd, vss | 1.7 to 1.9 V, 0 | one supply for every block; -20 to 85 C |
+| d[7:0] | output word | one a clock, latency 6 periods, from rtl/bilby_correct.sv |
+
+Transfer: code = clamp(floor((v / Vref + 1) * 128), 0, 255), v the differential input at the
+sampling instant. Stage codes c[14:0] (c[2k-1:2k-2] stage k, c14 the final bit) are available for
+test.
+
+## Results
+
+DATASHEET_RESULTS
+
+## Plots
+
+Made by `python3 docs/plots.py build/signoff/adc/spec` from the session run's output (the
+generator is committed; the PNGs are its output).
+
+- docs/conv_codes.png: the whole converter's 100 codes against ideal and the model, tt.
+- docs/residue.png: the first stage's residue over the 28-level staircase, tt, no mismatch.
+- docs/model_spectrum.png: the model's spectrum at 25 MS/s with slow-hot parameters.
+
+## Changes from the reference design
+
+The reference is *DAT 095 Electronic System Design Project, Final Report*, Group A Company D,
+Chalmers University of Technology, spring 2009 (figures typed in from the specification's
+section "The reference design").
+
+| Reference design | This design | Why |
+|---|---|---|
+| AMS 0.35 um, +/-1.65 V supplies [3.1] | SKY130, one 1.7 to 1.9 V supply, 0.9 V common mode | the product's process; every level is referred to one supply |
+| OTA sized against a guessed 1 pF load; the converter fell to 10 MS/s once real loads were connected [4.1, 5.3] | OTA sized and benched with an instance of the next stage (both sampling arrays, both comparators' threshold capacitors, its own CMFB capacitors, wire estimates) as its load; stage 7 carries a dummy load equal to a full stage's input | the failure that cost the reference design its speed; see README, "The OTA's load" |
+| Folded cascode, 400 uA, A0 82 dB [5] | folded cascode with an nfet_01v8_lvt input pair, 320 uA tail, A0 about 70 to 73 dB at the swing ends | sized to the residue budget at 8 bits, not to the reference's gain; lvt pair for headroom at 1.7 V |
+| SC common-mode feedback with its own reference; closed-loop gain 1.999 [4.3, 5.3] | SC-CMFB whose refresh capacitors sample refp on one side and refn on the other | the output common mode is set by (refp + refn) / 2 without a separate common-mode generator |
+| Feedback capacitors 600 fF [4.3] | Cs = Cf = 300 fF a side, four 75 fF MIM units each, separate instances | kT/C at 8 bits allows it (90 uV rms against a 3.9 mV LSB), and it halves the OTA's load; units let each capacitor take its own mismatch draw |
+| Comparator: two-stage preamplifier, latch and RS latch, up to 12 ns [3.2, 4.2]; a slow comparator took the laid-out SNR from 48.9 to 33.5 dB [4.6] | StrongARM latch with an SR latch of kit cells, no preamplifier; decision at 2 mV overdrive in well under 1 ns at the slow corners | the decision is budgeted inside the amplification phase (3 ns of 19 ns); redundancy absorbs the offset |
+| Threshold from a capacitor ratio C1/(C1+C2) with parasitics in the ratio; 3.4 fF capacitors in the last stage [3.2] | bottom-plate charge redistribution: C1:C2 = 1:3 matched 25 fF units, C1 moved to the reference on the amplification phase, the latch fired 0.5 ns later | parasitics only attenuate, they do not move the threshold (design review R1, R3); the final comparator is the same cell with its thresholds tied |
+| CMOS transmission-gate switches [3.3] | transmission gates with nfet_01v8_lvt n-devices; the input sampling switches bootstrapped | at 1.7 V a plain gate is near threshold with the channel at 0.9 V (design review R8): kilohms at ss_cold |
+| DAC driven from the latch states | DAC selects decoded from the stage's code and enabled only when both comparators are done | a late decision never connects the previous sample's reference, and the impossible state (1, 0) never shorts refp to refn (design review R2) |
+| D flip-flops clocked by the delayed phases; clock buffers tapered by 4 from x1 to x256 [4.5] | odd stages' codes captured on one edge of dclk and even stages' on the other, then aligned by delay lines; phase drivers of three inverters tapered by about 4 | each code is captured at least 15 ns from any change, and the latency is fixed at 6 periods |
+| Average power 0.349 W [abstract] | POWER_FIGURE | 1.8 V devices and an OTA sized to its real load |
+
+## Known limits of this version
+
+See signoff/pending for the full list with reasons. In short: nothing is drawn (no extracted
+figure exists), the OTA's noise is not yet in the model, and the rows listed there as unmet are
+unmet at the corners named in README's table.

@@ -1,0 +1,350 @@
+# Design notes
+
+Each design failure met on the way: what failed, its cause, its fix. Figures are from the
+transistor schematic; each names its run ("signoff" is `signoff sim signoff/adc.toml BENCH
+--corner X`, "by hand" a deck run directly with ngspice on the same kit files).
+
+## Integration: MDAC, stage, converter core, benches
+
+- **Sampling switches near threshold at ss_cold (design review R8).** The first MDAC sampling
+  gates (nfet_01v8_lvt 8 um + pfet_01v8 8 um) read 380 ohm at tt but 2.0 kohm at ss_cold with the
+  channel at 0.9 V, and 10.8 kohm at the swing ends (bench ron). Cause: at 1.7 V with the channel
+  at 0.9 to 1.0 V both devices are near threshold, body effect included. Fix so far: 16/16 um
+  gates, 190 ohm at tt, 1.0 kohm at ss_cold (5.5 kohm near 1.0 V); 24/24 um still read 3.7 kohm,
+  so width alone cannot meet the budget at ss_cold, and the input switches are to be bootstrapped
+  (signoff/pending).
+- **The clock generator's kit drivers made the converter unsimulable in CI time.** A 400 ns slice
+  of the residue bench took 240 s; the first whole-converter run was on course for well over an
+  hour. Cause: each phase driver ended in four clkinv_16 cells, 40 single-finger devices each, so
+  the eight drivers were 1,700 of the converter's 4,000 devices. Fix: hand-drawn tapered inverters
+  of the same widths, one device a polarity a stage; the same slice then took 7 s, and every clock
+  figure stayed in range (bench clkgen at the four corners).
+- **Multi-finger devices stop ngspice at some corners.** The first hand-drawn drivers used nf=4
+  to 16; a whole-converter run stopped with "u0 at current temperature is not positive" on
+  nfet_01v8 W = 6.72 nf = 8 at tt. A sweep by hand over the four corners showed fingers of 0.42,
+  0.84 and 1.0 um (nf > 1) failing the kit's BSIM4 parameter check at one corner or more, while
+  single-finger devices of the same total widths pass everywhere. Fix: single-finger devices in
+  the schematic.
+- **XSPICE tripled the whole converter's run time.** With the logic's d_cosim and bridges in the
+  deck, ngspice lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice
+  'A' devices"): about 100 ns of simulated time a minute. Fix: `set xtrtol=7` keeps the default
+  time-step control that every other bench uses, and `option klu`: about 260 ns a minute at tt (a
+  simulator option, not a design change).
+- **The top-plate switches lagged the sampling instant by 1.1 ns.** The first whole-converter run
+  at tt read 4 LSB of code error (by hand, `python3 benches/conv.py --hand tt`). A fit of the
+  error against the input's slope at the sampling instants gave a 1.1 ns lag and a -1.6% gain
+  error, with 0.7 LSB left over. Cause: while the input moves, each side's 600 fF draws C dv/dt
+  through the top-plate switches to vcmi, whose 2/2 um gates (about 1.5 kohm) add their R C to
+  the sampling network. Fix: 16/16 um gates to vcmi and a third 16/16 um gate shorting the two
+  summing nodes. The gain error is the OTA's settling (next entry).
+- **d_cosim adds about 1 ns to the logic's output.** A bench of a pass-through module showed
+  d_cosim's outputs 1.03 ns after their inputs, whatever the module's timescale. It is harmless
+  here: the logic captures codes at least 15 ns from any change and its word is read half a
+  period after dclk; it is written down so that nobody reads the delay as the logic's.
+- **The residue tail and the slow-corner history errors.** Traced in the OTA section's entries 7
+  and 8; the fixes went into the measurement code and the MDAC (below there).
+
+## OTA
+
+Design failures met while sizing the first cut, each with what failed, why it failed and how it
+was fixed. Figures come from ngspice runs of the ota_pm network, either by hand (kit `.lib` at the
+process corner) or through `signoff sim signoff/adc.toml ota_pm --corner X` where that is stated.
+
+### 1. The R4 operating point failed when the DC paths were 1 Tohm
+- What: the first ota_pm run (tt, by hand) put the output common mode at 0.21 V in .op. The
+  transient of the same network settled 172 mV away (op_err_mv = 171.7), so the bench printed no
+  pm_deg and the a0 figure came out negative.
+- Cause: the summing nodes and the CMFB control node are not floating in the model. The off
+  transmission gates and the junctions on them leak (about 0.1 to a few Gohm in all), and a 1 Tohm
+  path loses to that leakage. The control node then sat where the leakage put it, and the output
+  common mode ran to the rail. A plain path from the control node to its nominal bias would also
+  be wrong: the refresh capacitors hold v(ctrl) - v(vbn) = output CM - (refp + refn)/2, not
+  v(ctrl) = v(vbn).
+- Fix: 10 Mohm bench-only paths. One runs across each Cf, and one runs from the control node to
+  a bench expression, v(vbn) + output CM - (refp + refn)/2, which is the DC state the refresh
+  capacitors reach over many periods. 10 Mohm is far above every capacitor's impedance near the
+  100 MHz crossover. op_err_mv is now 0.5 to 1.8 mV at the four corners (signoff sim).
+
+### 2. Multi-finger nMOS mirrors carried 7% more than their single-finger reference
+- What: the output common mode sat 28 mV low at tt with vctrl 28 mV under vbn.
+- Cause: nfet_01v8 W=15 nf=6 (2.5 um fingers) carries 63.6 uA where six 2.5/1 single fingers
+  carry 59.5 uA at the same bias (+7%; nf=2 gave -0.8%). The tail and the bottom sources were
+  multi-finger and the reference was a single finger.
+- Fix: every nMOS mirror device (tail, bottom sources, bias sinks, reference) is now made of
+  repeated single-finger 4/1 um units.
+
+### 3. A plain pMOS diode on ib drops below 0.6 V at ss_cold
+- What: pfet_01v8 |Vt| is 1.07 to 1.11 V at ss, -20 C. A diode at the current density of the
+  pMOS sources needs about 1.2 V of Vsg, which leaves the ib pin at about 0.5 V at 1.7 V. The
+  interface asks for at least 0.6 V.
+- Fix: the ib diode is wide (40/0.5 um, 0.25 uA/um, near weak inversion). The ib pin now sits
+  at 0.62 V at ss_cold and 0.85 V at ff_cold. The pMOS source bias vbp comes from a separate
+  wide-swing diode fed by nMOS sinks at the sources' own density.
+
+### 4. Gain at the swing ends was short at ss_hot
+- What: the first sizing (pMOS sources 140/0.5 um at 280 uA, 120 uA cascode branch) gave
+  a0_db = 65.4 and a0_min_db = 62.1 at ss_hot, against a goal of at least 66 (design review R6).
+- Cause: the pMOS sources had only 0.28 V of drain voltage and L = 0.5 um (gm/gds about 31).
+  The fold node resistance was therefore about 9 kohm. The pMOS cascode reached the edge of
+  saturation at 1.15 V out (gm/gds about 39).
+- Fix: the branch current is halved to 60 uA, so the cascode runs near weak inversion and its
+  Vdsat is low. The sources are now 220/1 um, and vbpc gives them about 0.3 V. Result (signoff
+  sim, ss_hot): a0_db = 70.5 and a0_min_db = 66.9.
+
+### 5. Phase margin close to the limit at ss_cold
+- What: with 90 um pMOS cascodes, pm_deg was 64.4 at ss_cold (by hand), with the loop crossover
+  at 246 MHz against 130 to 140 MHz at the other corners.
+- Cause: the feedback factor rises at high frequency. At ss_cold the switches' resistance
+  isolates more of the load and of Cs, so |T| falls at only about 16 dB/decade between 10 and
+  100 MHz. The crossover then lands where the fold-node pole (cascode gm against its own gate and
+  the sources' drains) costs phase.
+- Fix: the cascodes were narrowed to 60 um, taking their gate capacitance off the fold node.
+  pm_deg is now 65.5 at ss_cold (signoff sim). More margin would come from a larger cascode
+  current (80 uA gave 66.6 deg), but that costs gain at ss_hot.
+
+### 6. Output common mode 30 mV low at ff_cold
+- What: with 2 of 6 bottom units on the CMFB, the output common mode was 0.870 V at ff_cold.
+- Cause: the reference unit had 0.17 V of drain voltage against 0.24 V on the tail. The tail was
+  about 3% strong, and the small CMFB share needed a large control offset to correct it. In an
+  SC CMFB that control offset becomes output common-mode error one for one.
+- Fix: vbnc was raised (XNC 0.75/2 um), which puts the reference, the bottom sources and the
+  tail near the same drain voltage. The split is now 3 fixed and 3 CMFB units. The output common
+  mode is now 0.888 to 0.902 V at the four corners (.op, by hand).
+
+### Traced in 7 and 8 below: slow tail in the amplification step at ss_hot
+- A 0.5 V differential output step was run in a scratch copy of the ota_pm network (input +/-125
+  mV, code 0, DC paths across Cf removed). It reached 0.4966 V 15.6 ns into the phase and
+  0.4981 V at 19.5 ns, still rising with a time constant of about 4 to 5 ns. The ideal final
+  value is about 0.4995 V.
+- These changes did not remove the tail: 4/4 um CMFB switches, a 1 uF capacitor holding vbpc
+  (which does get kicked by 100 mV), and taking out the comparators. Two candidates remain. One
+  is the common-mode recovery after asymmetric slewing: the output common mode rises 60 mV, and
+  the CMFB loop crosses over at only 17 to 23 MHz. The other is a low-frequency doublet, since
+  |T| falls at only 16 dB/decade from 10 to 100 MHz.
+- The residue row (settling share 0.35 mV) is likely to see this tail. This is the next thing to
+  fix.
+
+### 7. The residue figure at tt is read inside the clock-edge kick, not at a settled value
+- What: `signoff sim signoff/adc.toml residue --corner tt --samples 0` gives err_mv = 2.46 (worst
+  at +480.8 mV); ff_cold gives 2.59. The error has the shape e = -0.0084 vin (about -2 mV for
+  D = +1 at zero residue, +2 mV for D = -1), i.e. the sampled input looks 0.4% small while the DAC
+  term is exact. The same deck with the period doubled (every PWL time scaled by 2, by hand) gives
+  the same 2.46 mV, so it is not settling; a run with a behavioural OTA (by hand) keeps the same
+  -0.8% slope, so it is not the OTA.
+- Cause: measure/residue.py reads vin at the 50% fall of p1e and the residue at the 50% fall of
+  p2e. Both instants lie inside the kick that the top-plate switches inject as they open: the
+  input node behind the 100 ohm source drops by 3.5 mV (vinp side) and 1.7 mV (vinn side) for
+  vin = -480 mV, a 1.6 mV differential glitch that grows with vin because the 16/16 sampling gates
+  conduct differently at 0.66 V and 1.14 V; o1 carries a similar 1.2 mV glitch from the next
+  stage's switches. Both top plates have already opened at that point (the n-device stops near
+  1.3 V of gate), so neither glitch is part of what is sampled. Read 0.3 ns before the same 50%
+  crossings (scratch analysis of the same residue.dat), the error is 0.50 mV at tt, 0.43 mV at
+  ff_cold; at the 97% crossing 0.40 and 0.51 mV.
+- Fix (outside this cell): read vin from the source behind the 100 ohm, or both figures just
+  before pse starts to fall (a fixed 0.2 to 0.3 ns before the 50% crossing, or the 97% crossing).
+  Applied: measure/residue.py takes the input from the source (sinp - sinn) and the residue where
+  p2e's fall crosses 90% of vdd; measure/codes.py takes the converter's input from the source too,
+  at the architecture's instant.
+
+### 8. The slow tail and the history errors at ss_hot and ss_cold come from the MDAC top-plate switches
+- What: residue --samples 0 gives err_mv = 12.5 at ss_hot (worst -127.6 mV) and 302 at ss_cold.
+  The large errors fall on the first level after a change of code (the first level, the first of
+  each band, -127 mV right after +480 mV): a memory of the previous period. With the period
+  doubled (by hand) ss_hot reads 0.54 mV before the edges, so nothing static is wrong.
+- Cause: the summing nodes are held at vcmi during sampling by 2/2 um gates (mdac.spice XTP,
+  XTN). At the start of sampling the bottom plates jump from (output, DAC level) to the new input
+  and kick the top plates by up to +/-200 mV a side; at ss_hot the 2/2 gate relaxes them with a
+  time constant of about 4 ns (vx_d -394 mV at the start of the phase, still -4.75 mV at the end
+  for vin = -127 mV after +480 mV, probed by hand). The sampled charge then carries the previous
+  period. The same switch in the next stage sits in series with its 600 fF, so at high frequency
+  the OTA sees that load through kilohms: a pole-zero pair in the load (the 16 dB/decade slope of
+  |T| in 5), and, after each amplification step, the next stage's top plates creep back to vcmi,
+  drawing current from the output through the last nanoseconds of the phase (the slow tail).
+  ota_pm agrees: with 2/2 um the loop crosses at 238 MHz at ss_cold (the load hidden) against
+  128 to 139 MHz elsewhere.
+- Shown by (private copy, mdac XTP/XTN 8/8 um, OTA unchanged): ss_hot err read 0.3 ns before the
+  edges 0.43 mV (10.9 with 2/2); ss_cold 2.6 mV (298 with 2/2), residue figure as printed 3.47
+  (ss_hot) and 11.1 mV (ss_cold), since larger gates make the edge kick of 7 larger. ota_pm with
+  8/8 um: pm_deg 82.5 (tt), 92.0 (ss_hot), 80.8 (ss_cold), 78.1 (ff_cold); a0_min_db 66.9 at
+  ss_hot, unchanged.
+- Fix (outside this cell): top-plate gates of 8/8 um or more in the MDAC, together with the
+  measurement instant of 7. 16/16 um gives no further gain at ss_cold (2.8 mV before the edges).
+  Applied: 8/8 um gates to vcmi, beside the 16/16 um differential short (MDAC, top-plate switches).
+
+### Open: slewing at ss_cold for the levels next to the thresholds
+- With 8/8 um top-plate gates, ss_cold still reads 2.6 to 2.8 mV before the edges at the D = +/-1
+  levels next to the thresholds (+146, +123, -123 mV), where the DAC and Cf steps add up to the
+  largest initial summing-node error; with the period doubled the same deck reads 0.37 mV, so it
+  is time. The falling output can only sink the 60 uA branch current (the rising one gets
+  160 uA), so a 0.25 V fall a side takes about 5 ns into 1.3 pF, and the output common mode
+  rises by up to 90 mV, which the CMFB (crossing near 19 MHz) then pulls back over about 10 ns.
+  Candidate: a larger branch current (60 uA was chosen for gain at ss_hot, entry 4), traded
+  against a0_min_db at ss_hot; not tried yet.
+
+## Comparator
+
+Failures met while designing ip/cmp.spice, benches/cmp_delay.sp and benches/cmp_offset.sp (what
+failed, its cause, its fix). Runs named "signoff" are `signoff sim signoff/adc.toml BENCH --corner X`
+(`--samples 0` where no mismatch is named). Runs named "by hand" are the deck that signoff wrote,
+rerun with ngspice with the control block changed to print inner nodes.
+
+- **Held SR state moved the trip point (hysteresis).** With a kit nand2 SR latch and a nand2
+  "done" gate driven straight from the StrongARM outputs, the trip point read 112.3 mV at tt
+  (signoff, cmp_delay), and q never fell in the decision at trip - 2 mV after a decision of 1.
+  Cause: a nand2 input's capacitance depends on the state of its other input, so the two
+  StrongARM outputs saw different loads, and the difference flipped with q: an offset that
+  follows the held state. Fix: each StrongARM output drives one kit inverter and nothing else;
+  the inverted outputs set a nor2 SR latch and feed an or2 for done.
+
+- **Threshold switches too slow for the 0.5 ns before lat.** With 1/1 um gates from C1 to
+  thp/thn and 2/2 um from C2 to vcmi, C1's bottom plate on the 1.15 V side was still 40 mV short
+  of 1.15 V when lat rose (by hand, tt), and the trip point read 104.5 mV. Cause: at 1.15 V only
+  the p-device conducts, and a 1 um pfet there is some 18 kohm. Fix: wider threshold switches
+  (finally 2/12 um for C1, 8/8 um for C2; see the next entries).
+
+- **Top plates not reset between decisions at ss_cold.** The decision at trip + 2 mV after a
+  decision of 0 gave no crossing at ss_cold (signoff, cmp_delay); by hand the top plates still
+  differed by 32 mV at the end of the next sampling phase. Cause: the 0.42/0.42 um top-plate
+  switches to vcmi (0.9 V) are close to off at ss_cold, 1.7 V (a 1/1 um transmission gate is
+  37 kohm there, 80 kohm at 1.0 V), so the previous decision's kickback lingered (time constant
+  some 30 ns). Fix: 4/4 um top-plate switches (about 1 ns into 100 fF) and 4/4 um sampling
+  switches for the same reason; t_decide_ns then 0.70 ns at ss_cold.
+
+- **A delay measured in the wrong period.** In the failing ss_cold run above the bench printed
+  t_up_ns = 40.5: q had risen one period later, in the large-overdrive decision, and the bench
+  only asked for a crossing after lat. Fix: a polarity's time counts only if q crosses while that
+  lat is high (within 19 ns of its rising edge); the bench also prints no t_decide_ns if the trip
+  search ended at an edge of its window.
+
+- **Systematic threshold error from unequal threshold switches.** With C1's switches at 2/6 um
+  the trip point sat 2.3 mV low at tt and 6.0 mV low at ss_cold (signoff, cmp_offset), and the
+  comparator at -Vref/4 sat as far high (by hand: -122.66 mV), a gain error of the threshold, not
+  an offset. Firing lat 3 ns later changed nothing (by hand), so it was not settling. Cause: the
+  latch's common-mode kickback lands on floating top plates whose C1 bottom plates are held
+  through about 1.2 kohm on the 0.65 V side (n-device) and some 3 kohm on the 1.15 V side
+  (p-device), so the two sides take the kick differently. Fix: 2/12 um, equal resistance on both
+  sides: error -0.53 mV at tt, +1.15 ss_hot, -0.26 ss_cold, -1.01 ff_cold (signoff, cmp_offset).
+
+- **The kit has no model for a 0.4 um nfet_01v8.** A planted-fault copy with the latch tail at
+  W = 0.4 um stopped with "could not find a valid modelname" (signoff, cmp_delay, ss_hot). Fix:
+  the tail is 4.2 um, so a 10x slip stays at the 0.42 um minimum.
+
+- **A 10x small latch tail is not caught by cmp_delay.** With the tail at W = 0.42 um (10x
+  narrow) t_decide_ns read 0.99 ns at ss_hot and 1.00 ns at ss_cold; with L = 1.5 um (10x long)
+  0.93 and 0.88 ns (signoff, cmp_delay on patched copies), all inside the 3 ns row. Cause: the
+  latch's nodes carry a few fF, so even a minimum-width tail discharges them in a fraction of a
+  nanosecond; the design meets the row at 0.58 to 0.68 ns with margin. The design was not slowed
+  to catch the fault. The planted fault is therefore the dropped-decimal slip L = 0.15 -> 15
+  (tail W/L 100x small): trip search pinned at its window edge, q rising 7.8 ns after lat at
+  ss_hot and 5.7 ns at ss_cold, no t_decide_ns (signoff, cmp_delay, patched copy).
+
+- **A clock-generator instance in the benches costs 40x the run time.** With ip/clkgen.spice
+  driving the phases (with its rated loads) a cmp_delay run took about 6.5 min against 10 s with
+  pulse sources, which would put a 30-sample cmp_offset far beyond 1 minute a run. Its figures
+  matched the pulse-source bench within 0.03 ns (t_decide_ns 0.440 tt, 0.587 ss_hot, 0.650
+  ss_cold, 0.342 ff_cold). Fix: both benches keep pulse-source phases timed as the clock
+  generator's (0.5 ns early-phase lead, 0.4 ns gap, lat 0.5 ns after pa), 200 ps edges, 50 ohm.
+
+## MDAC input sampling switches
+
+Failures met while replacing the MDAC's four input sampling transmission gates by bootstrapped
+switches (design review R8), each with what failed, its cause and its fix. Runs named "signoff"
+are `signoff sim signoff/adc.toml BENCH --corner X --samples 0`; runs named "by hand" are the
+switch alone in a copy of bench ron's transient (kit models at the corner through
+benches/deck.py's hand header, no mismatch), with the switch's inner nodes written out.
+
+- **The transmission gates could not track at ss_cold.** The 16/16 um gates read
+  ron_mid_ohm = 994 and ron_max_ohm = 5486 at ss_cold (signoff, ron; 541 and 901 at ss_hot,
+  190 and 626 at tt, 88 and 269 at ff_cold) against about 90 ohm in the tracking budget
+  (architecture, Budgets: code error). Cause: at 1.7 V and -20 C both devices are near threshold
+  with the channel near 0.9 to 1.0 V. Fix: a clock-bootstrapped nfet_01v8_lvt switch (mdac_bsw):
+  ron_max_ohm = 55, 54, 78, 41 at tt, ss_cold, ss_hot, ff_cold (signoff, ron), within 5% over
+  0.65 to 1.15 V.
+
+- **The boost capacitor's bottom plate fell 0.3 to 0.4 V below vss at turn-on.** In the first
+  cut (x to vss on psb, no head start) x dipped to -0.41 V at tt (by hand), and MPP and MNP1 saw
+  vdd + 0.4 V gate-drain and gate-source for about 0.1 ns. Cause: psb releases x before the gate
+  has risen; while x floats, the charge that g takes from CB pulls both plates down until MNA
+  conducts. Widening MNA and narrowing MPG only reduced it to -0.2 V. Adding a switch on ps from
+  the input to x made it worse in another way: t rose to vdd + vin while g was still low, so MPT
+  conducted backwards into vdd (vgs 2.2 V) and the gate drive fell from 1.58 to 1.48 V. Fix: MNK
+  (on ps) lifts m, and through MNG1 lifts g, from vdd to about vdd - Vt at the start of ps; MNA
+  turns on and MPT off before CB gives its charge. x now dips about 0.1 V (by hand, every corner)
+  and the gate drive rose to about 1.6 V at tt (1.57 to 1.61 V over the levels).
+
+- **x grounded on psb drew a crowbar current from the input at turn-off.** With MNX on psb, x is
+  pulled to vss while MNA still connects it to the input: about 100 fC a period left the input at
+  turn-off (by hand, tt) against about 50 fC (the gate's coupling) with MNX on pa. Fix: MNX on pa
+  (ps and pa never overlap); CB still has pa's 19 ns to recharge (within 1 mV in about 4 ns).
+
+- **The ron bench's averaging printed a figure of its own.** A `meas ... avg` inside the .control
+  loop prints `iavg = ...`, which signoff read as a figure (signoff, ron). Fix: the current is
+  linearized to 0.02 ns and averaged by index ranges (`mean(iab[i1,i2])`), which prints nothing;
+  the result matched the meas version to the last digit (52.5 and 53.804 ohm at ss_cold).
+
+- **Not fixed here: MNG1 drain-source on the turn-off edge.** MNG1 passes g's discharge with up to
+  vdd + 0.3 V drain-source for under 0.1 ns at vin = 1.2 V, ss_cold (by hand); a wider MNG1 or a
+  narrower MNG2 lowered the peak by only about 0.05 V. In steady state its drain-source is
+  vin + V - m, under vdd for vin below about 1.3 V.
+
+## Clock generator and bias block
+
+Failures met while designing ip/clkgen.spice and ip/bias.spice (what failed, its cause, its fix).
+Runs named "by hand" are the committed decks run with ngspice in a scratch folder with the kit
+models (`.lib ... sky130.lib.spice <corner>`) and the kit standard cells included; runs named
+"signoff" are `signoff sim signoff/adc.toml startup --corner X`.
+
+### Clock generator
+
+- **A kit delay cell aborts every ss run.** dlygate4sd3_1 stopped ngspice at ss_hot and ss_cold
+  with a fatal BSIM4 parameter check (negative Pclm/Dsub in the ss bin of its
+  pfet_01v8_hvt W = 0.42 um, L = 0.5 um devices). Cause: the kit's ss model has a bad bin at
+  that size. Fix: the early-phase and latch-clock delays use clkdlybuf4s50_1 and
+  clkdlybuf4s25_1, which run at every corner. Other kit cells that have the same device have
+  the same problem.
+- **The early phase led by 66 ps, not 300 ps.** With one dlygate4sd1_1 (about 145 ps at tt) as
+  the delay that holds p1 up after p1e falls, p1e fell only 66 ps before p1 at tt (by hand, tt).
+  Cause: the cell is much faster than its name suggests, and the output paths take back part of
+  its delay. Fix: clkdlybuf4s50_1 followed by clkdlybuf4s25_1. The lead is now 0.43 ns at
+  ff_cold and 0.78 ns at ss_cold.
+- **Latch-clock edges were 0.78 ns.** A clkbuf_4 into 0.2 pF, driven from a delay cell's slow
+  output, gave 0.78 ns from 10% to 90% at tt. Fix: a clkbuf_16 after the delay cell. Now
+  0.19 to 0.29 ns.
+- **Phase edges over 300 ps at the slow corners.** Drivers ending in two, then three, clkinv_16
+  gave 0.34 ns at tt, then 0.33 ns at ss_hot and ss_cold. Fix: clkinv_4 -> clkinv_16 ->
+  4 x clkinv_16, with one clkinv_4 as the extra inversion of each true output and nand2_2
+  driving both paths. Edges are now 0.16 to 0.25 ns. The true/complement skew went from 80 ps
+  to 50 ps at ss_hot.
+- **The bench ran its transient twice.** A `.tran` line plus a `.control` block with `run`
+  repeated the analysis; on the second pass every `.meas param` failed. Fix: the clkgen deck
+  has no `.control` block.
+
+### Bias block
+
+- **A minimum-width long pfet has no valid ss model.** pfet_01v8 W = 0.42 um, L = 20 um (the
+  start-up pull-up) failed the BSIM4 check at ss (negative Pclm). Fix: L = 15 um, which runs
+  at every corner and gives about 0.7 uA at tt.
+- **vcmi from a pfet diode over an nfet diode sat at 0.69 V.** Cause: pfet_01v8's |Vt| is close
+  to 1 V, so a pfet diode at microamps drops 1.1 to 1.3 V. A divider of two nfets (the upper one
+  with its gate and drain at vdd) gave 0.81 to 0.93 V over the corners, because it tracks
+  vdd/2 and the ss corners run at 1.7 V. Fix: a replica level and a follower. vr is the VGS of
+  an nfet diode (W/L = 0.75) at the reference current, and the reference current rises where Vt
+  rises, so the two drifts partly cancel. A 6x nfet_01v8_lvt source follower with matched 6x
+  sinks copies vr to vcmi, whatever vdd is: 0.88 to 0.93 V over the four corners (signoff
+  startup).
+- **A pfet diode load at 10 uA sits below 0.6 V.** The bench's stand-in for the OTA's ib pin,
+  first a pfet_01v8 W = 4, L = 1 diode, put the ib node at 0.39 V (ss_cold) to 0.54 V (tt). Cause:
+  pfet_01v8's |Vt| is about 1 V. With W = 20, L = 1 the node is at 0.51 V (ss_cold) to 0.71 V.
+  The outputs hold 10 uA within 2.5% from 0.3 V to 1.5 V (by hand, DC sweep, tt and ss_cold), so
+  the bias block works either way. The OTA's ib diode, however, needs W/L of about 20 or more if
+  its node is to stay near 0.6 V at ss_cold.
+- **Replica headroom at ss_cold.** There vg reaches 1.58 V on a 1.7 V supply, so the replica's
+  pfet current source (MP4) is at the edge of triode. The follower's current is 8.3 uA a unit
+  against 9.4 uA in the reference. vcmi still reads 0.904 V. This is not fixed in the first cut:
+  it can be fixed by a wider follower unit, or by a low-threshold replica stack.
+- **Check that the start-up is needed.** A copy of the block with the injector's gate tied to
+  vss stays at 4 pA through the whole 100 us ramp, and the startup bench prints no figure ("the
+  final current is 100 % away from the operating point"; by hand, tt). With the injector, the
+  reference follows the ramp: half current at vdd = 1.26 V, and settle_us = 0 at every corner.
+  With a 1 us ramp and an .op with no nodeset (as a converter run starts), the .op finds the
+  running state, and the current settles 18 ns after the supply at ss_cold (by hand).
