@@ -152,6 +152,16 @@ XDLn7 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn8 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn9 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
+* --- bench-only DC stand-in for the boost of each closed bootstrapped switch (mdac_bsw)
+* A .op cannot charge a boost capacitor, so a bootstrapped switch would sit at its unboosted gate
+* level (about vdd - 2 Vt) and read kilohms in the .ac runs. Each closed one gets its gate held at
+* its input plus 0.9 vdd (its measured gate drive) through 1 ohm for the .op and .ac runs; before
+* the R4 transient the 1 ohm is altered to 1e15 ohm, so that the transient runs the real boost.
+Vbf1 bf1 outp {0.9*vdd}
+Rbf1 bf1 xmdac.xfbp.g 1
+Vbf2 bf2 outn {0.9*vdd}
+Rbf2 bf2 xmdac.xfbn.g 1
+
 * --- bench-only DC paths (10 Mohm), see the header
 RDCP sump outp 10meg
 RDCN sumn outn 10meg
@@ -240,6 +250,8 @@ alter vbkp acmag = 0
 alter vbkn acmag = 0
 
 * --- R4 check: the same network's transient steady state against the .op
+alter rbf1 = 1e15
+alter rbf2 = 1e15
 tran 0.1n 498n
 let ocm_t = 0.5*(v(oap) + v(oan))
 meas tran ocm_tr find ocm_t at=498n

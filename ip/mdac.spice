@@ -19,8 +19,12 @@
 *
 * Switches are transmission gates with nfet_01v8_lvt n-devices (design review R8: at ss_cold and
 * 1.7 V a plain nfet_01v8 and pfet_01v8 are both near threshold with the channel at 0.9 V), except
-* the four input sampling switches, which are bootstrapped (mdac_bsw below): a plain gate cannot
-* reach the tracking budget there at any sensible width (architecture, Budgets: code error).
+* where a gate carries signal at a level a plain gate cannot pass at ss_cold, 1.7 V, which are
+* bootstrapped (mdac_bsw below): the four input sampling switches (tracking budget; architecture,
+* Budgets: code error), the two flip-around feedback switches (in the OTA's loop at the output's
+* level: as 6/6 um gates they left 8.2 mV of residue error at ss_cold, bootstrapped 0.8 mV), and
+* the two DAC switches to refp (1.15 V, where the pfet's |Vt| of about 1.1 V at ss_cold leaves a
+* plain gate nearly off). A bootstrapped switch's recharge phase is the one in which it is off.
 
 * Transmission gate: a--b closed while c is high (cb is its complement).
 * wn, wp: widths in um; L = 0.15 um (minimum) for the least on-resistance per gate charge.
@@ -29,7 +33,9 @@ XMN a c b vss sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15 ad={0.29*wn} as={0.29*wn
 XMP a cb b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends mdac_tg
 
-* Bootstrapped sampling switch: a--b closed while ps is high (a = the input, b = a bottom plate).
+* Bootstrapped switch: a--b closed while ps is high (a = the input, b = a bottom plate). Its ports
+* are named for the sampling switches; the feedback and DAC switches connect their own on-phase to
+* ps/psb and their off phase (the stage's sampling phase ps) to pa.
 * One nfet_01v8_lvt (MS) whose gate g is driven to v(a) + about 0.9 vdd while ps is high, so its
 * on-resistance hardly depends on the input level. The boost capacitor CB (top t, bottom x) is
 * charged to vdd from the supply while the stage amplifies (pa: x to vss, t to vdd through MPT);
@@ -51,11 +57,14 @@ XMP a cb b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} p
 * turn-on edge while x dips about 0.1 V below vss (transients of bench ron's circuit).
 * pfet bodies: MPP at vdd; MPT and MPG at t, in their own n-well (t is their source whenever it is
 * above vdd). nfet bodies at vss.
-.subckt mdac_bsw a b ps psb pa vdd vss
-* MS 16 um, L min: 55 ohm at tt and 78 ohm at ss_hot, 1.7 V (the worst corner), flat within 5%
-* over 0.65..1.15 V (bench ron); the same width as the gate it replaces, so about the same charge
-* injection, which bottom-plate sampling makes signal-independent anyway. vgs = vgd = V.
-XMS a g b vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.subckt mdac_bsw a b ps psb pa vdd vss wms=16
+* MS wms um, L min. Sampling switches: 16 um, 55 ohm at tt and 78 ohm at ss_hot, 1.7 V (the worst
+* corner), flat within 5% over 0.65..1.15 V (bench ron); the same width as the gate it replaces, so
+* about the same charge injection, which bottom-plate sampling makes signal-independent anyway.
+* Feedback and refp DAC switches: 4 um (about 220 ohm, 66 ps with 300 fF): a 16 um switch there
+* dumped enough charge on the outputs each period to move the OTA's switched common-mode level
+* 10 to 15 mV away from its .op (ota_pm's operating-point check, tt and ff_cold). vgs = vgd = V.
+XMS a g b vss sky130_fd_pr__nfet_01v8_lvt W={wms} L=0.15 ad={0.29*wms} as={0.29*wms} pd={2*(wms+0.29)} ps={2*(wms+0.29)}
 * CB 4 x 75 fF, separate units: large against what g carries (MS gate, MNA, MNP2, MPT, junctions),
 * so the gate drive V is about 0.9 vdd (1.51 to 1.55 V at ss_cold, 1.7 V; bench ron's transient).
 XCB1 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
@@ -140,16 +149,19 @@ XTD sump sumn pse pseb vdd vss mdac_tg wn=16 wp=16
 XRST outp outn ps psb vdd vss mdac_tg wn=2 wp=2
 
 * --- flip-around feedback (pa): Cf bottom plate to the output ---
-* 6/6 um: about 200 ohm in series with Cf, a zero far above the loop's 110 MHz crossover
-XFBP bfp outp pa pab vdd vss mdac_tg wn=6 wp=6
-XFBN bfn outn pa pab vdd vss mdac_tg wn=6 wp=6
+* bootstrapped (on pa, recharged on ps), 4 um: about 220 ohm in series with Cf at every corner, a
+* zero far above the loop's crossover; a 6/6 um gate here was kilohms at ss_cold
+XFBP outp bfp pa pab ps vdd vss mdac_bsw wms=4
+XFBN outn bfn pa pab ps vdd vss mdac_bsw wms=4
 
 * --- DAC (sp, sn, sz; already gated by pa and both comparators' done in the stage) ---
-* 4/4 um: about 300 ohm into 300 fF, 90 ps, small against the OTA's 1.5 ns loop time constant
-XDPP bsp refp sp spb vdd vss mdac_tg wn=4 wp=4
+* to refn (0.65 V) and vcmi (0.9 V): 4/4 um gates, about 300 ohm into 300 fF at tt, 90 ps, small
+* against the OTA's 1.5 ns loop time constant; to refp (1.15 V): bootstrapped (on sp or sn, recharged
+* on ps), since there only the pfet of a plain gate conducts, and weakly at ss_cold
+XDPP refp bsp sp spb ps vdd vss mdac_bsw wms=4
 XDPN bsn refn sp spb vdd vss mdac_tg wn=4 wp=4
 XDNP bsp refn sn snb vdd vss mdac_tg wn=4 wp=4
-XDNN bsn refp sn snb vdd vss mdac_tg wn=4 wp=4
+XDNN refp bsn sn snb ps vdd vss mdac_bsw wms=4
 XDZP bsp vcmi sz szb vdd vss mdac_tg wn=4 wp=4
 XDZN bsn vcmi sz szb vdd vss mdac_tg wn=4 wp=4
 .ends mdac
