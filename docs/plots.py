@@ -53,7 +53,8 @@ def conv_plot(spec):
 
 
 def residue_plot(spec):
-    rec = Record(need(os.path.join(spec, "residue", "tt*", "residue.dat")))
+    src = need(os.path.join(spec, "residue", "tt*", "residue.dat"))
+    rec = Record(src)
     vdd = 1.8
     vin, vres, _ = levels_from_record(rec, vdd)
     x = np.linspace(-0.5, 0.5, 401)
@@ -64,7 +65,7 @@ def residue_plot(spec):
     ax.set_xlabel("differential input (V)")
     ax.set_ylabel("residue at end of amplification (V)")
     ax.legend(fontsize=8)
-    ax.set_title("First-stage residue, tt (transistors, schematic, no mismatch)", fontsize=9)
+    ax.set_title(f"First-stage residue, {os.path.basename(os.path.dirname(src))} (transistors, schematic)", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(DOCS, "residue.png"), dpi=90)
 

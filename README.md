@@ -37,11 +37,59 @@ OTA had been sized against 1 pF). See "The OTA's load" below.
 
 ## Results
 
-RESULTS_TABLE
+Figures from transistors (schematic: nothing is drawn or extracted yet) or from the model, as each
+row says. "Run A" is `.ci/run` on a clean clone of this repository on 2026-12-22 (`signoff run
+signoff/adc.toml`, 2989 s wall on 8 cores); its converter bench ran out of time at ss_cold and
+ff_cold, which "run B" (`signoff sim signoff/adc.toml conv --corner ss_cold,ff_cold`, the same
+day, after the bench's time limit was raised) completed. The verdict of run A was SIGNOFF FAIL
+for those two timed-out runs alone; signoff/pending lists what is unmet now.
+
+| Row (limit) | Figure | Source, run |
+|---|---|---|
+| conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | transistors, run A |
+| conv: code error at every corner (<= 2 LSB) | CONV_ALL | transistors, runs A and B |
+| code11: stage codes of 11 (0) | CODE11 | transistors, runs A and B |
+| power: supply power at typical, 25 MS/s (<= 17 mW) | **7.53 mW** (logic 0.15 mW more: 7.68 mW for the IP) | transistors, run A; logic from the flow |
+| residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **1.06 mV** worst (ss_cold sample 8); 0.21 to 1.06 mV over the 40 runs | transistors, run A |
+| ota_pm: OTA loop phase margin (>= 60 deg) | **76.7 deg** worst (ff_cold); 81.0 tt, 91.3 ss_hot, 96.0 ss_cold | transistors, run A |
+| cmp_delay: decision at 2 mV overdrive, slow corners (<= 3 ns) | **0.68 ns** (ss_cold), 0.58 ns (ss_hot) | transistors, run A |
+| cmp_offset: threshold error, 3 sigma of 30 samples (+/-60 mV) | **-30.4 / +27.5 mV** | transistors, run A |
+| startup: bias settling after the supply ramp (<= 5 us) | **0 us** at every corner (the reference follows the ramp; guards of design review R9 hold) | transistors, run A |
+| model_agree: model against transistors, same 100 samples (<= 1 LSB) | AGREE | model and transistors, runs A and B |
+| sndr_model: SNDR at 12.1 MHz, slow-corner parameters (>= 46 dB) | **49.90 dB** (ss_hot), 49.94 dB (ss_cold) | model, run A (noise: kT/C only, see below) |
+| sndr_model_40 (stretch, >= 45 dB) | **49.64 dB** (ss_cold), 49.88 dB (ss_hot) | model, run A |
+| logic_bench, logic_reset (0, 0) | **0 mismatches, 0 unknown bits** at 25 and 40 MS/s | logic, run A |
+| flow: violations, setup and hold slack, slow and fast, 5% derate | **0; +9.15 ns; +0.12 ns** | logic through the stock flow, run A |
+
+Other figures of run A: OTA A0 at the swing ends (+/-0.25 V a side) 66.9 dB at ss_hot, 71.1 dB at
+tt; loop crossover 98 to 172 MHz; bias current 8.1 to 12.9 uA over the corners and vcmi 0.88 to
+0.93 V. The model's noise is the sampling networks' kT/C only (76 to 91 uV rms); the OTA's noise
+is not in it yet, so its SNDR is near the ideal 49.96 dB and is not yet a noise figure. One
+transistor run of the whole converter takes 31 to 35 minutes a corner (sharing 8 cores with the
+other runs), against the architecture's 15-minute budget; docs/design-notes.md says what was
+done about it.
 
 ## The OTA's load
 
-LOAD_TEXT
+The OTA is never benched against a lumped capacitor. Its bench (benches/ota_pm.sp) instantiates the
+real next stage in its sampling phase on the OTA's outputs: the next MDAC (ip/mdac.spice, Cs + Cf
+through its bootstrapped sampling switches, top plates held at vcmi), the next stage's two
+comparators (ip/cmp.spice, threshold capacitors sampling), the next stage's idle OTA on those
+summing nodes, and the wire estimates of ip/stage.spice. The OTA's own CMFB capacitors are in its
+cell, and its own MDAC closes the loop in the amplification phase. Per side, as formed there:
+
+| Part of the load | fF |
+|---|---|
+| next stage's Cs + Cf (four 75 fF units each) | 600 |
+| two comparators' C1 + C2 (1 + 3 units of 25 fF each) | 200 |
+| CMFB capacitors in the OTA (Cc + Cr, two 25 fF units each) | 100 |
+| wiring estimate to ground (stage.spice) | 150 |
+| own Cf in series with Cs and the input capacitance, in the feedback network | about 170 |
+| **total, before switch and junction capacitance** | **about 1.22 pF** |
+
+That is what the architecture's budget (Budgets: OTA load) counted, and what the reference design's
+guessed 1 pF missed. Stage 7 has no next stage, so ip/adc_core.spice gives it a dummy load of nine
+75 fF units a side, and bench ota_pm7 shows its loop with that load (ota_pm7's figures below).
 
 ## Commands
 
@@ -54,7 +102,8 @@ Two commands, from the project's root:
   configuration in signoff/, whole. `.ci/run` calls it after installing the Python packages.
 
 Other targets: `make logic`, `make flow`, `make conv-hand CORNER=ss_cold` (the whole converter
-outside signoff, with the same kit files).
+outside signoff, with the same kit files), and `make crossings` (outside CI: each block's shortest
+bench at the specification's crossing corners; writes docs/crossings.md, failures included).
 
 ## Tools the project needs
 

@@ -22,7 +22,31 @@ test.
 
 ## Results
 
-DATASHEET_RESULTS
+The specification's rows, with their figures and runs, are the table in README.md ("Results"). Block
+figures behind them, transistors (schematic), from run A (`.ci/run` on a clean clone, 2026-12-22)
+unless named otherwise:
+
+| Block | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| whole converter | code error (LSB) | 1 | 1 | CONV_SSC | CONV_FFC |
+| whole converter | supply power (mW) | 7.53 | 5.80 | 6.30 | FFC_POWER |
+| OTA (ota_pm) | loop phase margin (deg) | 81.0 | 91.3 | 96.0 | 76.7 |
+| OTA (ota_pm) | loop crossover (MHz) | 113 | 98 | 172 | 138 |
+| OTA (ota_pm) | A0 mid swing / at +/-0.25 V a side (dB) | 72.2 / 71.1 | 70.5 / 66.9 | 72.2 / 70.8 | 73.0 / 72.4 |
+| OTA (ota_pm) | common-mode loop phase margin (deg) | 92.3 | 93.3 | 93.2 | 92.1 |
+| stage 7's OTA (ota_pm7, signoff sim) | loop phase margin (deg) | 78.7 | 87.1 | 84.2 | no figure (its .op check reads 13.4 mV) |
+| first stage (residue) | residue error, worst of 10 mismatch samples (mV) | 0.42 | 0.57 | 1.06 | 0.37 |
+| comparator (cmp_delay) | decision at 2 mV overdrive (ns) | 0.44 (design run) | 0.58 | 0.68 | 0.34 (design run) |
+| comparator (cmp_offset) | threshold error, 30 samples at tt (mV) | mean -1.46, 3 sigma -30.4 / +27.5 | | | |
+| input switch (ron, signoff sim) | on-resistance at 0.9 V / worst over the swing (ohm) | 54 / 55 | 76 / 78 | 52 / 54 | 40 / 41 |
+| bias (startup) | reference current (uA), vcmi (V) | 10.2, 0.906 | 8.1, 0.880 | 9.2, 0.904 | 12.9, 0.928 |
+| bias (startup) | settling after the supply ramp (us) | 0 | 0 | 0 | 0 |
+| clock generator (clkgen, signoff sim) | non-overlap gap / early lead / latch delay (ns) | 0.56 / 0.56 / 0.61 | 0.74 / 0.75 / 0.81 | 0.71 / 0.79 / 0.84 | 0.42 / 0.43 / 0.48 |
+| model (slow corners) | SNDR at 12.1 MHz, 25 MS/s / 40 MS/s (dB) | | 49.90 / 49.88 | 49.94 / 49.64 | |
+| correction logic (flow) | setup / hold slack, slow and fast, 5% derate (ns); power at tt (mW) | +9.15 / +0.12; 0.154 | | | |
+
+"design run" marks a figure from the comparator's design runs (`signoff sim` without mismatch),
+not from run A, whose cmp_delay row runs the slow corners only.
 
 ## Plots
 
@@ -30,7 +54,7 @@ Made by `python3 docs/plots.py build/signoff/adc/spec` from the session run's ou
 generator is committed; the PNGs are its output).
 
 - docs/conv_codes.png: the whole converter's 100 codes against ideal and the model, tt.
-- docs/residue.png: the first stage's residue over the 28-level staircase, tt, no mismatch.
+- docs/residue.png: the first stage's residue over the 28-level staircase, tt, mismatch sample 1.
 - docs/model_spectrum.png: the model's spectrum at 25 MS/s with slow-hot parameters.
 
 ## Changes from the reference design
@@ -51,7 +75,7 @@ section "The reference design").
 | CMOS transmission-gate switches [3.3] | transmission gates with nfet_01v8_lvt n-devices; the input sampling switches bootstrapped | at 1.7 V a plain gate is near threshold with the channel at 0.9 V (design review R8): kilohms at ss_cold |
 | DAC driven from the latch states | DAC selects decoded from the stage's code and enabled only when both comparators are done | a late decision never connects the previous sample's reference, and the impossible state (1, 0) never shorts refp to refn (design review R2) |
 | D flip-flops clocked by the delayed phases; clock buffers tapered by 4 from x1 to x256 [4.5] | odd stages' codes captured on one edge of dclk and even stages' on the other, then aligned by delay lines; phase drivers of three inverters tapered by about 4 | each code is captured at least 15 ns from any change, and the latency is fixed at 6 periods |
-| Average power 0.349 W [abstract] | POWER_FIGURE | 1.8 V devices and an OTA sized to its real load |
+| Average power 0.349 W [abstract] | 7.53 mW at tt, 25 MS/s (transistors, run A), plus 0.15 mW of logic (flow) | 1.8 V devices and an OTA sized to its real load |
 
 ## Known limits of this version
 

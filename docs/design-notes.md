@@ -41,6 +41,35 @@ transistor schematic; each names its run ("signoff" is `signoff sim signoff/adc.
   d_cosim's outputs 1.03 ns after their inputs, whatever the module's timescale. It is harmless
   here: the logic captures codes at least 15 ns from any change and its word is read half a
   period after dclk; it is written down so that nobody reads the delay as the logic's.
+- **The flip-around switches were kilohms at ss_cold.** With the input switches bootstrapped and
+  the top plates fixed, residue at ss_cold still read 8.2 mV (signoff, residue, no mismatch), on
+  the D = +/-1 levels between 125 and 230 mV. Bootstrapping the two refp DAC gates alone changed
+  nothing there (8.2 mV; tt fell from 0.50 to 0.28 mV). Cause: the 6/6 um feedback gates carry Cf's
+  current inside the OTA's loop at the output's level (0.65 to 1.15 V), where at 1.7 V and -20 C
+  neither device of a plain gate conducts well. Fix: bootstrapped feedback switches: 0.79 mV at
+  ss_cold; the refp DAC gates stay bootstrapped too (1.15 V leaves only a weak pfet in a plain gate).
+- **A 16 um bootstrapped feedback switch moved the OTA's switched common mode.** ota_pm's
+  operating-point check read 10.3 mV at tt and 12.7 mV at ff_cold (limit 10 mV), and printed no
+  pm_deg. Cause: at each turn-off the boosted 16 um device dumps its channel charge on the
+  outputs, and the CMFB settles the switched steady state away from the .op. Fix: a 4 um main
+  device for the feedback and refp DAC switches (about 220 ohm, 66 ps with 300 fF): 4.9 and 9.5 mV
+  (signoff, ota_pm); residue 0.35 mV at tt and 0.75 mV at ss_cold (signoff, no mismatch).
+- **A .op cannot charge a boost capacitor.** With bootstrapped feedback switches ota_pm read
+  41 degrees at ss_cold: in the .op the closed bootstrapped switches sat at their unboosted gate
+  level (about vdd - 2 Vt) and the .ac saw kilohms. Fix in the bench, not the design: each closed
+  bootstrapped switch's gate is held at its input plus 0.9 vdd (its measured gate drive) through
+  1 ohm for the .op and .ac runs, and the 1 ohm is altered to 1e15 ohm before the R4 transient, so
+  the transient that checks the .op runs the real boost circuits.
+- **The converter bench ran out of time in CI.** In the first whole `.ci/run` (clean clone,
+  2992 s wall) the conv bench was stopped at its 40-minute limit at ss_cold, after its transient
+  had finished (code error 2 LSB) but during the agreement's characterization, and at ff_cold
+  during the transient. Cause: with eight runs sharing 8 cores, one corner's transient takes 31
+  to 35 minutes (1874 s at ss_hot, 1948 s at tt, 2120 s at ss_cold), more than twice the
+  architecture's 15-minute budget; the bootstrapped switches added about 400 devices and sharp
+  gate edges. Fix for now: the bench's limit is 90 minutes. Not yet fixed: the run time itself;
+  what has been done is in the entries above (hand-drawn clock drivers, xtrtol, KLU), and what is
+  left is device count (the OTA's 32 repeated tail units, the encoder's kit cells) and the time
+  step around the bootstrapped switches' edges.
 - **The residue tail and the slow-corner history errors.** Traced in the OTA section's entries 7
   and 8; the fixes went into the measurement code and the MDAC (below there).
 
