@@ -47,15 +47,15 @@ for those two timed-out runs alone; signoff/pending lists what is unmet now.
 | Row (limit) | Figure | Source, run |
 |---|---|---|
 | conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | transistors, run A |
-| conv: code error at every corner (<= 2 LSB) | CONV_ALL | transistors, runs A and B |
-| code11: stage codes of 11 (0) | CODE11 | transistors, runs A and B |
+| conv: code error at every corner (<= 2 LSB) | **2 LSB** worst (ss_cold); 1 at tt, ss_hot and ff_cold | transistors, runs A and B |
+| code11: stage codes of 11 (0) | **0** at every corner | transistors, runs A and B |
 | power: supply power at typical, 25 MS/s (<= 17 mW) | **7.53 mW** (logic 0.15 mW more: 7.68 mW for the IP) | transistors, run A; logic from the flow |
 | residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **1.06 mV** worst (ss_cold sample 8); 0.21 to 1.06 mV over the 40 runs | transistors, run A |
 | ota_pm: OTA loop phase margin (>= 60 deg) | **76.7 deg** worst (ff_cold); 81.0 tt, 91.3 ss_hot, 96.0 ss_cold | transistors, run A |
 | cmp_delay: decision at 2 mV overdrive, slow corners (<= 3 ns) | **0.68 ns** (ss_cold), 0.58 ns (ss_hot) | transistors, run A |
 | cmp_offset: threshold error, 3 sigma of 30 samples (+/-60 mV) | **-30.4 / +27.5 mV** | transistors, run A |
 | startup: bias settling after the supply ramp (<= 5 us) | **0 us** at every corner (the reference follows the ramp; guards of design review R9 hold) | transistors, run A |
-| model_agree: model against transistors, same 100 samples (<= 1 LSB) | AGREE | model and transistors, runs A and B |
+| model_agree: model against transistors, same 100 samples (<= 1 LSB) | **1 LSB** worst (tt, ss_hot, ss_cold); 0 at ff_cold | model and transistors, runs A and B |
 | sndr_model: SNDR at 12.1 MHz, slow-corner parameters (>= 46 dB) | **49.90 dB** (ss_hot), 49.94 dB (ss_cold) | model, run A (noise: kT/C only, see below) |
 | sndr_model_40 (stretch, >= 45 dB) | **49.64 dB** (ss_cold), 49.88 dB (ss_hot) | model, run A |
 | logic_bench, logic_reset (0, 0) | **0 mismatches, 0 unknown bits** at 25 and 40 MS/s | logic, run A |

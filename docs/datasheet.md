@@ -24,12 +24,13 @@ test.
 
 The specification's rows, with their figures and runs, are the table in README.md ("Results"). Block
 figures behind them, transistors (schematic), from run A (`.ci/run` on a clean clone, 2026-12-22)
-unless named otherwise:
+unless named otherwise (run B: `signoff sim signoff/adc.toml conv --corner ss_cold,ff_cold`, the
+same day, which completed the two converter corners that run A's time limit cut):
 
 | Block | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| whole converter | code error (LSB) | 1 | 1 | CONV_SSC | CONV_FFC |
-| whole converter | supply power (mW) | 7.53 | 5.80 | 6.30 | FFC_POWER |
+| whole converter | code error (LSB) | 1 | 1 | 2 (run B) | 1 (run B) |
+| whole converter | supply power (mW) | 7.53 | 5.80 | 6.30 (run B) | 9.91 (run B) |
 | OTA (ota_pm) | loop phase margin (deg) | 81.0 | 91.3 | 96.0 | 76.7 |
 | OTA (ota_pm) | loop crossover (MHz) | 113 | 98 | 172 | 138 |
 | OTA (ota_pm) | A0 mid swing / at +/-0.25 V a side (dB) | 72.2 / 71.1 | 70.5 / 66.9 | 72.2 / 70.8 | 73.0 / 72.4 |
