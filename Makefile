@@ -1,29 +1,33 @@
-# bilby-range: 8-bit 25 MS/s pipeline ADC IP on SKY130.
-#   make        the main job: the whole converter on transistors at typical, with its table
-#   make test   the tests: pytest of the measurement code, then every signoff configuration whole
-# Needs: signoff, ngspice, iverilog, the OpenROAD flow ($FLOW_HOME), the kit ($PDK_ROOT), python3
-# with numpy, scipy, pytest (.ci/run installs the Python packages).
+# ------------------------------------------------------------------------------
+# Makefile  bilby-range: main job, tests, layout and records
+# ------------------------------------------------------------------------------
 
-PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CORNER ?= tt
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
 
-.PHONY: all conv test pytest signoff logic flow conv-hand crossings clean
+.PHONY: all conv test deps layout pytest signoff logic flow conv-hand crossings records clean
 
+# ---- main job ------------------------------------------------------------------
+# the whole converter at typical through signoff's runner, with its table
 all: conv
 
-# The whole converter at typical through signoff's own runner: prints every figure of the conv
-# bench and the table of the rows it bears on (conv_tt, conv, code11, power).
-conv:
+conv: deps layout
 	signoff sim signoff/adc.toml conv --corner tt
 
-test: pytest signoff
+# ---- tests -----------------------------------------------------------------------
+test: deps layout pytest signoff
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+
+layout:
+	$(PYTHON) layout/core.py build/layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; the wall time of each run is printed after it.
+# every configuration, whole, the converter's last; wall time after each
 signoff:
 	@set -e; for c in $(filter-out signoff/adc.toml,$(CONFIGS)) signoff/adc.toml; do \
 	  start=$$(date +%s); status=0; \
@@ -32,19 +36,23 @@ signoff:
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
+# ---- single benches --------------------------------------------------------------
 logic:
 	signoff sim signoff/adc.toml logic --corner tt
 
 flow:
 	signoff sim signoff/adc.toml flow --corner tt
 
-# The whole converter by hand, outside signoff, with the kit's .lib (CORNER=tt|ss_hot|ss_cold|ff_cold)
+# the whole converter outside signoff with the kit's .lib (CORNER=tt|ss_hot|ss_cold|ff_cold)
 conv-hand:
 	$(PYTHON) benches/conv.py --hand $(CORNER)
 
-# Each block's shortest bench at the specification's crossings, outside CI; writes docs/crossings.md
-crossings:
-	$(PYTHON) benches/crossings.py
+# ---- records outside CI, written to doc/ -----------------------------------------
+crossings: deps layout
+	$(PYTHON) benches/runs.py crossings
+
+records: deps layout
+	$(PYTHON) benches/runs.py records
 
 clean:
 	rm -rf build spec

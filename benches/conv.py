@@ -89,6 +89,8 @@ def run(work, header_text, vdd, temp, netlist_text):
     print(f"code11_count = {fig['code11_count']}")
     print(f"power_mw = {fig['power_mw']:.3f}")
     print(f"latency = {fig['latency']}")
+    lag = codes.tracking_lag(rec.t, rec["sinp"] - rec["sinn"], fig["t_s"], fig["codes"])
+    print(f"lag_ns = {lag * 1e9:.2f}")
     sys.stdout.flush()
     dev, words = agreement(work, header_text, vdd, temp, netlist_text, rec, fig)
     with open(os.path.join(work, "conv_codes.csv"), "w") as f:

@@ -1,12 +1,7 @@
 * bilby-range conv: the whole converter on transistors with the cosimulated correction logic
-*
-* 100-sample full-scale sine at 3.25 MHz (13 cycles in 100 samples at 25 MS/s, coherent), after 10
-* start-up periods; the output word of each sample comes LATENCY = 6 periods later.
-* Run by benches/conv.py, which adds the models (signoff's header, or the kit's .lib by hand) and
-* the cells, compiles the logic for d_cosim, and reads conv.dat with measure/codes.py.
-*
-* Sources are the bench's, each through a real impedance: the input 100 ohm a side, the references
-* 10 ohm a pin (a buffer's output), the clock 50 ohm with 200 ps edges.
+*------------------------------------------------------------------------------
+* conv.sp  Whole converter, 100-sample sine at 3.25 MHz
+*------------------------------------------------------------------------------
 
 .include $ROOT/ip/ota.spice
 .include $ROOT/ip/mdac.spice
@@ -14,33 +9,39 @@
 .include $ROOT/ip/clkgen.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/stage.spice
+.include $ROOT/ip/link.spice
 .include $ROOT/ip/adc_core.spice
 
 .param tper=40n fin=3.25meg ampl=0.25 vcm=0.9 phi=20
 
-* supply: its current is the converter's power
+*---- supply ------------------------------------------------------------------
+* its current is the converter's power
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 
-* input: 0.9 V +/- 0.25 V a side (+/-0.5 V differential = +/-Vref), 100 ohm a side
+*---- input -------------------------------------------------------------------
+* 0.9 V +/- 0.25 V a side, 100 ohm a side
 Vsp sinp 0 sin({vcm} {ampl} {fin} 0 0 {phi})
 Vsn sinn 0 sin({vcm} {ampl} {fin} 0 0 {phi+180})
 Rsp sinp vinp 100
 Rsn sinn vinn 100
 
-* references 1.15 V and 0.65 V through 10 ohm each
+*---- references --------------------------------------------------------------
 Vrp srefp 0 1.15
 Vrn srefn 0 0.65
 Rrp srefp refp 10
 Rrn srefn refn 10
 
-* clock: 25 MHz, 0/vdd, 200 ps edges, 50 ohm
+*---- clock -------------------------------------------------------------------
+* 25 MHz, 200 ps edges, 50 ohm
 Vck sclk 0 pulse(0 {vdd} 0 200p 200p {tper/2-200p} {tper})
 Rck sclk clk 50
 
+*---- converter ---------------------------------------------------------------
 XCORE vinp vinn refp refn clk dclk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 vdd vss adc_core
 
-* the logic, cosimulated in Icarus: reset for the first two periods, then running
+*---- correction logic --------------------------------------------------------
+* cosimulated in Icarus, reset for the first two periods
 Vrst srst 0 pwl(0 0 {2*tper} 0 {2*tper+200p} {vdd})
 Rrst srst rstn 50
 ABIN [rstn dclk c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [drstn ddclk dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] bridge_in
@@ -52,13 +53,13 @@ ABOUT [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [d7 d6 d5 d4 d3 d2 d1 d0] bridge_out
 
 .control
 set num_threads=1
-* the logic's XSPICE devices would lower trtol from 7 to 1 for the whole circuit, and triple the run
-* time; xtrtol keeps the same time-step control as every other bench. KLU: about 35% faster here.
-set xtrtol=7
+* The logic's XSPICE devices would lower trtol to 1 for the whole circuit and triple the run time.
+* xtrtol sets 15, as the residue bench, where it moved err_mv by 0.002 mV.
+set xtrtol=15
 option klu
 save sinp sinn dclk xcore.p1e vsup#branch d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 * 117 periods: 10 of start-up, 100 counted, 6 of latency, 1 to read the last word
-tran 0.1n 4.68u 0 0.2n
+tran 0.1n 4.68u 0 1n
 linearize sinp sinn dclk xcore.p1e vsup#branch d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 let pse1 = v(xcore.p1e)
 let ivdd = -vsup#branch

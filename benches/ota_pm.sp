@@ -66,6 +66,7 @@
 .include $ROOT/ip/ota.spice
 .include $ROOT/ip/mdac.spice
 .include $ROOT/ip/cmp.spice
+.include $ROOT/ip/link.spice
 
 .param tper=40n
 
@@ -92,6 +93,9 @@ Rinn sin vinn 100
 * pa (and sz, DAC code 0) high 19.4 ns; ps 18.8 ns; pse falls 0.5 ns before ps; 0.7 ns gaps
 Vpa spa 0 pulse({vdd} 0 19n 0.2n 0.2n 20.2n {tper})
 Vpab spab 0 pulse(0 {vdd} 19n 0.2n 0.2n 20.2n {tper})
+* pae: the early amplification phase, falls 0.5 ns before pa
+Vpae spae 0 pulse({vdd} 0 18.5n 0.2n 0.2n 20.7n {tper})
+Vpaeb spaeb 0 pulse(0 {vdd} 18.5n 0.2n 0.2n 20.7n {tper})
 Vsz ssz 0 pulse({vdd} 0 19n 0.2n 0.2n 20.2n {tper})
 Vszb sszb 0 pulse(0 {vdd} 19n 0.2n 0.2n 20.2n {tper})
 Vps sps 0 pulse(0 {vdd} 19.5n 0.2n 0.2n 18.8n {tper})
@@ -100,6 +104,8 @@ Vpe spe 0 pulse(0 {vdd} 19.5n 0.2n 0.2n 18.3n {tper})
 Vpeb speb 0 pulse({vdd} 0 19.5n 0.2n 0.2n 18.3n {tper})
 Rpa spa pa 50
 Rpab spab pab 50
+Rpae spae pae 50
+Rpaeb spaeb paeb 50
 Rsz ssz sz 50
 Rszb sszb szb 50
 Rps sps ps 50
@@ -113,7 +119,7 @@ Rlo vss lo 50
 
 * --- this stage: MDAC in amplification (code 0), OTA; the loop broken at the OTA outputs
 XMDAC vinp vinn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab lo hi lo hi sz szb vdd vss mdac
-XOTA sumn sump oap oan refp refn ib ps psb vdd vss ota
+XOTA sumn sump oap oan refp refn ib ps psb pae paeb vdd vss ota
 Vbkp outp oap dc 0 ac 0
 Vbkn outn oan dc 0 ac 0
 Ibkp vss outp dc 0 ac 0
@@ -121,16 +127,15 @@ Ibkn vss outn dc 0 ac 0
 * wire estimates (stage.spice): summing nodes 10 fF, outputs 150 fF to the next stage
 CWSP sump vss 10f
 CWSN sumn vss 10f
-CWOP outp vss 150f
-CWON outn vss 150f
+* this network has no code lines: their wire estimates go to vss, as a floating node breaks the .op
+XLNK outp outn vss vss vss link
 
 * --- load: the next stage sampling this stage's output
 XNMDAC outp outn nsump nsumn nop non refp refn vcmi hi lo hi lo lo hi lo hi lo hi lo hi vdd vss mdac
-XNOTA nsumn nsump nop non refp refn ibx hi lo vdd vss ota
+XNOTA nsumn nsump nop non refp refn ibx hi lo lo hi vdd vss ota
 CWNSP nsump vss 10f
 CWNSN nsumn vss 10f
-CWNOP nop vss 150f
-CWNON non vss 150f
+XNLNK nop non vss vss vss link
 * the next stage's comparators (+Vref/4 and -Vref/4) sampling, latch in reset (lat low)
 XCMPH outp outn refp refn vcmi hi lo hi lo lo hi lo qh qbh dh vdd vss cmp
 XCMPL outp outn refn refp vcmi hi lo hi lo lo hi lo ql qbl dl vdd vss cmp

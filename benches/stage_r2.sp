@@ -20,6 +20,7 @@
 .include $ROOT/ip/clkgen.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/stage.spice
+.include $ROOT/ip/link.spice
 
 .param tper=40n vin=0.3
 
@@ -38,8 +39,11 @@ Rck sclk clk 50
 
 XCLK clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 dclk vdd vss clkgen
 XBIAS ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcmi vdd vss bias
-XS1 vinp vinn o1p o1n refp refn vcmi ib1 p1 p1b p1e p1eb p2 p2b l1 s1c1 s1c0 vdd vss stage
-XS2 o1p o1n o2p o2n refp refn vcmi ib2 p2 p2b p2e p2eb p1 p1b l2 s2c1 s2c0 vdd vss stage
+XS1 vinp vinn o1p o1n refp refn vcmi ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb l1 s1c1 s1c0 vdd vss stage
+XS2 o1p o1n o2p o2n refp refn vcmi ib2 p2 p2b p2e p2eb p1 p1b p1e p1eb l2 s2c1 s2c0 vdd vss stage
+* routes to the next stages
+XL1 o1p o1n s1c1 s1c0 vss link
+XL2 o2p o2n s2c1 s2c0 vss link
 XMB3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB5 ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -167,3 +167,30 @@ def converter_figures(rec, vdd, period, latency, first, count, vref=VREF):
         "ideal": ideal_code(vin, vref),
         "err": err,
     }
+
+
+def tracking_lag(t, vdiff, t_s, codes, vref=VREF, span=(-1.0e-9, 2.0e-9), step=0.01e-9):
+    """Lag of the held sample behind the input at the sampling instants, in seconds.
+
+    The ideal instant of the rows is never moved. This is a diagnostic: the shift d that makes
+    the codes' mid-points agree best (least squares, in LSB) with the input at t_s - d. A positive
+    figure means the converter holds the input of that much earlier.
+    """
+    codes = np.asarray(codes, dtype=float)
+    t_s = np.asarray(t_s, dtype=float)
+    if codes.shape != t_s.shape or codes.size < 4:
+        raise MeasureError("tracking_lag: codes and instants differ in number, or are too few")
+    full = 2 ** BITS - 1
+    inside = (codes > 0) & (codes < full)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError("tracking_lag: too few codes inside the range")
+    shifts = np.arange(span[0], span[1] + step / 2, step)
+    cost = []
+    for d in shifts:
+        v = sample_at(t, vdiff, t_s[inside] - d)
+        exact = (v / vref + 1.0) * 2 ** (BITS - 1)
+        cost.append(float(np.mean((codes[inside] + 0.5 - exact) ** 2)))
+    best = int(np.argmin(cost))
+    if best in (0, len(shifts) - 1):
+        raise MeasureError("tracking_lag: the best shift lies at an end of the span")
+    return float(shifts[best])

@@ -26,8 +26,9 @@ import numpy as np
 from measure.codes import MeasureError, Record, crossings, logic_levels, sample_at
 
 VREF = 0.5
-FIRST = 10       # start-up periods before the first level
-LEVELS = 28      # 24 even levels and 4 beside the nominal thresholds
+FIRST = 13       # a warm-up sample and 12 trip-point search samples before the first level
+LEVELS = 28      # 24 even levels and 4 beside the trip points found
+VCM = 0.9        # the references' mean, where the output common mode belongs
 
 
 def stage_d(c1, c0):
@@ -57,6 +58,14 @@ def residue_error_mv(vin, vres, d, vref=VREF):
     return float(np.abs(dev[worst]) * 1e3), mean * 1e3, worst
 
 
+def common_mode_error_mv(vcm, target=VCM):
+    """Largest distance of the output common mode from its target over the levels, in mV."""
+    vcm = np.asarray(vcm, dtype=float)
+    if vcm.size < 1 or not np.all(np.isfinite(vcm)):
+        raise MeasureError("residue: no finite output common-mode values")
+    return float(np.max(np.abs(vcm - target)) * 1e3)
+
+
 END_LEVEL = 0.9   # share of vdd on p2e's falling edge where the residue is read
 
 
@@ -75,7 +84,8 @@ def levels_from_record(rec, vdd, first=FIRST, count=LEVELS):
     vres = sample_at(rec.t, rec["o1p"] - rec["o1n"], t_a)
     c1 = logic_levels(sample_at(rec.t, rec["s1c1"], t_a), vdd, "s1c1")
     c0 = logic_levels(sample_at(rec.t, rec["s1c0"], t_a), vdd, "s1c0")
-    return vin, vres, stage_d(c1, c0)
+    vcm = sample_at(rec.t, 0.5 * (rec["o1p"] + rec["o1n"]), t_a)
+    return vin, vres, stage_d(c1, c0), vcm
 
 
 def main():
@@ -83,11 +93,13 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set")
-    vin, vres, d = levels_from_record(Record(os.path.join(folder, "residue.dat")), vdd)
+    vin, vres, d, vcm = levels_from_record(Record(os.path.join(folder, "residue.dat")), vdd)
     err, mean, worst = residue_error_mv(vin, vres, d)
+    cm = common_mode_error_mv(vcm)
     print(f"err_mv = {err:.4f}")
     print(f"offset_mv = {abs(mean):.4f}")
     print(f"worst_vin_mv = {vin[worst] * 1e3:.2f}")
+    print(f"cm_mv = {cm:.2f}")
 
 
 if __name__ == "__main__":

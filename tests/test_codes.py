@@ -133,3 +133,31 @@ def test_record_missing_or_garbled_file(tmp_path):
     p.write_text("time a\n1 2\nx y\n")
     with pytest.raises(mc.MeasureError):
         mc.Record(p)
+
+
+def _sine_codes(lag, n=100):
+    fs, fin = 25e6, 3.25e6
+    t = np.arange(0, (n + 2) / fs, 0.01e-9)
+    v = 0.5 * np.sin(2 * np.pi * fin * t + 0.3)
+    t_s = 20e-9 + np.arange(n) / fs
+    held = 0.5 * np.sin(2 * np.pi * fin * (t_s - lag) + 0.3)
+    return t, v, t_s, mc.ideal_code(held)
+
+
+def test_tracking_lag_known_answer_and_sign():
+    t, v, t_s, c = _sine_codes(0.4e-9)
+    assert mc.tracking_lag(t, v, t_s, c) == pytest.approx(0.4e-9, abs=0.1e-9)
+    t, v, t_s, c = _sine_codes(-0.3e-9)
+    assert mc.tracking_lag(t, v, t_s, c) == pytest.approx(-0.3e-9, abs=0.1e-9)
+    t, v, t_s, c = _sine_codes(0.0)
+    assert abs(mc.tracking_lag(t, v, t_s, c)) < 0.1e-9
+
+
+def test_tracking_lag_garbled_fails():
+    t, v, t_s, c = _sine_codes(0.2e-9)
+    with pytest.raises(mc.MeasureError):
+        mc.tracking_lag(t, v, t_s[:-1], c)
+    with pytest.raises(mc.MeasureError):
+        mc.tracking_lag(t, v, t_s, np.zeros_like(c))
+    with pytest.raises(mc.MeasureError):
+        mc.tracking_lag(t, v, t_s, c, span=(0.5e-9, 1.0e-9))

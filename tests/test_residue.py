@@ -43,7 +43,7 @@ def test_garbled_inputs_fail():
         mr.residue_error_mv([0.1, 0.2], [0.2, float("nan")], [0, 0])
 
 
-def _record(tmp_path, levels, gain=2.0, missing=None):
+def _record(tmp_path, levels, gain=2.0, missing=None, cm=0.9):
     """A made-up residue run: one level a period, ideal stage of the given gain."""
     vdd, n_per, per = 1.8, 10 + len(levels) + 1, 80    # 80 points a period, 0.5 ns apart
     t = np.arange(n_per * per) * 0.5e-9
@@ -54,7 +54,7 @@ def _record(tmp_path, levels, gain=2.0, missing=None):
     res = gain * lev - d * 0.5
     cols = {
         "sinp": 0.9 + lev / 2, "sinn": 0.9 - lev / 2,
-        "o1p": 0.9 + res / 2, "o1n": 0.9 - res / 2,
+        "o1p": cm + res / 2, "o1n": cm - res / 2,
         "p1e": np.where((i >= 1) & (i <= 37), vdd, 0.0),      # falls near 18.75 ns
         "p2e": np.where((i >= 41) & (i <= 77), vdd, 0.0),     # falls near 38.75 ns
         "s1c1": np.where(d == 1, vdd, 0.0), "s1c0": np.where(d == 0, vdd, 0.0),
@@ -71,11 +71,11 @@ def _record(tmp_path, levels, gain=2.0, missing=None):
 
 def test_levels_from_record_known_gain_error(tmp_path):
     levels = [-0.4, -0.2, 0.0, 0.2, 0.4]
-    vin, vres, d = mr.levels_from_record(_record(tmp_path, levels), 1.8, count=len(levels))
+    vin, vres, d, _ = mr.levels_from_record(_record(tmp_path, levels), 1.8, first=10, count=len(levels))
     assert np.allclose(vin, levels) and list(d) == [-1, -1, 0, 1, 1]
     assert mr.residue_error_mv(vin, vres, d)[0] == pytest.approx(0.0, abs=1e-3)
     # a gain of 1.99 instead of 2 leaves 0.01 * vin: 4 mV at the ends, less its mean of 0
-    vin, vres, d = mr.levels_from_record(_record(tmp_path, levels, gain=1.99), 1.8, count=len(levels))
+    vin, vres, d, _ = mr.levels_from_record(_record(tmp_path, levels, gain=1.99), 1.8, first=10, count=len(levels))
     assert mr.residue_error_mv(vin, vres, d)[0] == pytest.approx(4.0, abs=0.01)
 
 
@@ -94,15 +94,33 @@ def test_residue_read_before_the_next_stage_kicks(tmp_path, monkeypatch):
     kick = (i >= 79) | (i == 0)
     o1p[kick] += 0.01 * lev[kick]       # 4 mV at +/-0.4 V, so not removed as an offset
     rec.v["o1p"] = o1p
-    vin, vres, d = mr.levels_from_record(rec, 1.8, count=len(levels))
+    vin, vres, d, _ = mr.levels_from_record(rec, 1.8, first=10, count=len(levels))
     assert mr.residue_error_mv(vin, vres, d)[0] == pytest.approx(0.0, abs=1e-3)
     monkeypatch.setattr(mr, "END_LEVEL", 0.5)
-    vin, vres, d = mr.levels_from_record(rec, 1.8, count=len(levels))
+    vin, vres, d, _ = mr.levels_from_record(rec, 1.8, first=10, count=len(levels))
     assert mr.residue_error_mv(vin, vres, d)[0] > 3.0
 
 
 def test_levels_from_record_missing_column_or_levels(tmp_path):
     with pytest.raises(mr.MeasureError):
-        mr.levels_from_record(_record(tmp_path, [0.1, 0.2], missing="p2e"), 1.8, count=2)
+        mr.levels_from_record(_record(tmp_path, [0.1, 0.2], missing="p2e"), 1.8, first=10, count=2)
     with pytest.raises(mr.MeasureError):
-        mr.levels_from_record(_record(tmp_path, [0.1, 0.2]), 1.8, count=5)
+        mr.levels_from_record(_record(tmp_path, [0.1, 0.2]), 1.8, first=10, count=5)
+
+
+def test_common_mode_error_known_answer_both_signs(tmp_path):
+    levels = [-0.4, 0.0, 0.4]
+    *_, vcm = mr.levels_from_record(_record(tmp_path, levels, cm=0.93), 1.8, first=10, count=3)
+    assert mr.common_mode_error_mv(vcm) == pytest.approx(30.0, abs=1e-3)
+    *_, vcm = mr.levels_from_record(_record(tmp_path, levels, cm=0.88), 1.8, first=10, count=3)
+    assert mr.common_mode_error_mv(vcm) == pytest.approx(20.0, abs=1e-3)
+    # the worst level is found in either order
+    assert mr.common_mode_error_mv([0.91, 0.87]) == pytest.approx(30.0)
+    assert mr.common_mode_error_mv([0.87, 0.91]) == pytest.approx(30.0)
+
+
+def test_common_mode_error_garbled_fails():
+    with pytest.raises(mr.MeasureError):
+        mr.common_mode_error_mv([])
+    with pytest.raises(mr.MeasureError):
+        mr.common_mode_error_mv([0.9, float("nan")])

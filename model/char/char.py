@@ -123,7 +123,7 @@ def _ron_deck(header, netlist):
 
 
 def _stage_levels(work, vdd):
-    return levels_from_record(Record(os.path.join(work, "stage.dat")), vdd, first=10, count=LEVELS)
+    return levels_from_record(Record(os.path.join(work, "stage.dat")), vdd, first=10, count=LEVELS)[:3]
 
 
 def _cmp_trip(work, vdd):

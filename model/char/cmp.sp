@@ -1,13 +1,12 @@
 * bilby-range model characterization: comparator trip point
 *
-* One comparator with the clock generator and bias block, thresholds from the references through
+* One comparator with the bias block and clock phases, thresholds from the references through
 * 10 ohm (THP, THN: refp, refn for the +Vref/4 comparator; swapped for -Vref/4), input through
 * 100 ohm a side, stepped 1 mV a period over +/-30 mV around the nominal threshold th (set by
 * model/char/char.py), after 4 periods of start-up. Sampled on p1 (pse = p1e), decided on l1.
 * Writes cmp.dat for char.py: the input at each sampling instant and the decision held after it.
 
 .include $ROOT/ip/cmp.spice
-.include $ROOT/ip/clkgen.spice
 .include $ROOT/ip/bias.spice
 
 .param tper=40n th=0.125
@@ -144,10 +143,29 @@ Vrp srefp 0 1.15
 Vrn srefn 0 0.65
 Rrp srefp refp 10
 Rrn srefn refn 10
-Vck sclk 0 pulse(0 {vdd} 0 200p 200p {tper/2-200p} {tper})
-Rck sclk clk 50
+* clock phases: pulse sources timed as the clock generator's outputs, 200 ps edges, 50 ohm
+.param half={tper/2}
+Vp1    sp1   0 pulse({vdd} 0 {half-0.5n} 0.2n 0.2n {half+0.2n} {tper})
+Vp1b   sp1b  0 pulse(0 {vdd} {half-0.5n} 0.2n 0.2n {half+0.2n} {tper})
+Vp1e   sp1e  0 pulse({vdd} 0 {half-1.0n} 0.2n 0.2n {half+0.7n} {tper})
+Vp1eb  sp1eb 0 pulse(0 {vdd} {half-1.0n} 0.2n 0.2n {half+0.7n} {tper})
+Vp2    sp2   0 pulse(0 {vdd} {half+0.1n} 0.2n 0.2n {half-0.9n} {tper})
+Vp2b   sp2b  0 pulse({vdd} 0 {half+0.1n} 0.2n 0.2n {half-0.9n} {tper})
+Vp2e   sp2e  0 pulse(0 {vdd} {half+0.1n} 0.2n 0.2n {half-1.4n} {tper})
+Vp2eb  sp2eb 0 pulse({vdd} 0 {half+0.1n} 0.2n 0.2n {half-1.4n} {tper})
+Vl1    sl1   0 pulse(0 {vdd} {half+0.6n} 0.2n 0.2n {half-0.9n} {tper})
+Vl2    sl2   0 pulse(0 {vdd} 0.4n 0.2n 0.2n {half-1.1n} {tper})
+Rp1    sp1   p1   50
+Rp1b   sp1b  p1b  50
+Rp1e   sp1e  p1e  50
+Rp1eb  sp1eb p1eb 50
+Rp2    sp2   p2   50
+Rp2b   sp2b  p2b  50
+Rp2e   sp2e  p2e  50
+Rp2eb  sp2eb p2eb 50
+Rl1    sl1   l1   50
+Rl2    sl2   l2   50
 
-XCLK clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 dclk vdd vss clkgen
 XBIAS ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcmi vdd vss bias
 XCMP vinp vinn THP THN vcmi p1 p1b p1e p1eb p2 p2b l1 q qb done vdd vss cmp
 * the comparator's neighbours: its twin in the stage and the MDAC's sampling array, as loads
@@ -162,9 +180,9 @@ XMB7 ib7 ib7 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 .control
 set num_threads=1
-option klu
+option klu trtol=15
 save sinp sinn p1e q
-tran 0.05n TSTOP 0 0.2n
+tran 0.05n TSTOP 0 1n
 linearize sinp sinn p1e q
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 * bilby-range model characterization: stage transfer (gain, DAC step, settling)
 *
-* Stage 1 with clock generator and bias, loaded by stage 2 (whose output carries a third stage's
+* Stage 1 with bias and clock phases, loaded by stage 2 (whose output carries a third stage's
 * input as a dummy), 24 input levels evenly over +/-0.5 V after 10 periods of start-up. The clock
 * period tper is set by model/char/char.py: the converter's (40 ns), the stretch rate's (25 ns), or
 * a long one (160 ns) that lets the OTA settle fully, against which settling error is measured.
@@ -9,9 +9,9 @@
 .include $ROOT/ip/ota.spice
 .include $ROOT/ip/mdac.spice
 .include $ROOT/ip/cmp.spice
-.include $ROOT/ip/clkgen.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/stage.spice
+.include $ROOT/ip/link.spice
 
 .param tper=40n
 
@@ -57,13 +57,35 @@ Vrp srefp 0 1.15
 Vrn srefn 0 0.65
 Rrp srefp refp 10
 Rrn srefn refn 10
-Vck sclk 0 pulse(0 {vdd} 0 200p 200p {tper/2-200p} {tper})
-Rck sclk clk 50
+* clock phases: pulse sources timed as the clock generator's outputs, 200 ps edges, 50 ohm
+.param half={tper/2}
+Vp1    sp1   0 pulse({vdd} 0 {half-0.5n} 0.2n 0.2n {half+0.2n} {tper})
+Vp1b   sp1b  0 pulse(0 {vdd} {half-0.5n} 0.2n 0.2n {half+0.2n} {tper})
+Vp1e   sp1e  0 pulse({vdd} 0 {half-1.0n} 0.2n 0.2n {half+0.7n} {tper})
+Vp1eb  sp1eb 0 pulse(0 {vdd} {half-1.0n} 0.2n 0.2n {half+0.7n} {tper})
+Vp2    sp2   0 pulse(0 {vdd} {half+0.1n} 0.2n 0.2n {half-0.9n} {tper})
+Vp2b   sp2b  0 pulse({vdd} 0 {half+0.1n} 0.2n 0.2n {half-0.9n} {tper})
+Vp2e   sp2e  0 pulse(0 {vdd} {half+0.1n} 0.2n 0.2n {half-1.4n} {tper})
+Vp2eb  sp2eb 0 pulse({vdd} 0 {half+0.1n} 0.2n 0.2n {half-1.4n} {tper})
+Vl1    sl1   0 pulse(0 {vdd} {half+0.6n} 0.2n 0.2n {half-0.9n} {tper})
+Vl2    sl2   0 pulse(0 {vdd} 0.4n 0.2n 0.2n {half-1.1n} {tper})
+Rp1    sp1   p1   50
+Rp1b   sp1b  p1b  50
+Rp1e   sp1e  p1e  50
+Rp1eb  sp1eb p1eb 50
+Rp2    sp2   p2   50
+Rp2b   sp2b  p2b  50
+Rp2e   sp2e  p2e  50
+Rp2eb  sp2eb p2eb 50
+Rl1    sl1   l1   50
+Rl2    sl2   l2   50
 
-XCLK clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 dclk vdd vss clkgen
 XBIAS ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcmi vdd vss bias
-XS1 vinp vinn o1p o1n refp refn vcmi ib1 p1 p1b p1e p1eb p2 p2b l1 s1c1 s1c0 vdd vss stage
-XS2 o1p o1n o2p o2n refp refn vcmi ib2 p2 p2b p2e p2eb p1 p1b l2 s2c1 s2c0 vdd vss stage
+XS1 vinp vinn o1p o1n refp refn vcmi ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb l1 s1c1 s1c0 vdd vss stage
+XS2 o1p o1n o2p o2n refp refn vcmi ib2 p2 p2b p2e p2eb p1 p1b p1e p1eb l2 s2c1 s2c0 vdd vss stage
+* routes to the next stages
+XL1 o1p o1n s1c1 s1c0 vss link
+XL2 o2p o2n s2c1 s2c0 vss link
 XMB3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB5 ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -98,9 +120,9 @@ CWP2EB p2eb vss 300f
 
 .control
 set num_threads=1
-option klu
+option klu trtol=15
 save sinp sinn o1p o1n p1e p2e s1c1 s1c0
-tran 0.05n TSTOP 0 0.2n
+tran 0.05n TSTOP 0 1n
 linearize sinp sinn o1p o1n p1e p2e s1c1 s1c0
 set wr_singlescale
 set wr_vecnames
