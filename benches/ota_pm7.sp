@@ -1,73 +1,9 @@
-* bilby-range ota_pm7: ota_pm with stage 7's own load (second review round, case S3)
-*
-* The same network, figures and operating-point check as benches/ota_pm.sp (whose header explains
-* them), with one change: stage 7's OTA drives no next stage but the final comparator and the
-* converter core's dummy load (nine 75 fF MIM units a side), so this shows its loop is as stable as
-* stages 1 to 6's. Kept as a copy of ota_pm.sp with the load section replaced.
-*
-*
-* Architecture: Benches (row ota_pm), Budgets (OTA load), Timing; design review R4 and R6.
-*
-* Network (one odd stage in amplification, the next stage sampling its output):
-*   this stage's MDAC with pa on, ps and pse off, sz on (DAC code 0: Cs bottom plates at vcmi), and
-*   its OTA (inp = sumn, inn = sump, as stage.spice wires it); the CMFB refresh capacitors sit
-*   across the outputs (cmr = ps off).
-*   Load on each output (this side of the loop break, the "load side"): the next stage's MDAC
-*   sampling (ps, pse on: Cs + Cf = 600 fF through its sampling switches, top plates at vcmi), the
-*   next stage's two comparators sampling (ps, pse on: C1 + C2 = 100 fF a side each through their
-*   switches), 150 fF of estimated wiring to ground, and 10 fF on each summing node (as in
-*   stage.spice). The next stage's OTA is there too (its gates load the next summing nodes), in
-*   its idle phase: outputs shorted by the next MDAC, CMFB refreshing.
-*   Sources: references 1.15 V / 0.65 V through 10 ohm, the previous stage's output (this MDAC's
-*   input) at 0.9 V through 100 ohm a side, phases through 50 ohm with 200 ps edges.
-*   The 10 uA sinks on the ib pins and the vcmi source stand for the bias block (ideal, bench
-*   only).
-*
-* Loop break (Tian's method): a series voltage source and a shunt current source at each OTA
-* output, between the OTA port (oap, oan: the driver side, which carries the OTA's own CMFB
-* capacitors) and the rest of the network (outp, outn: the load side). Two .ac runs:
-*   run 1: series sources ac +1 / -1 (differential), shunt sources off: v1 = differential half of
-*          v(outp) - v(outn);
-*   run 2: shunt sources ac +1 / -1 into outp / outn, series sources off: i2 = differential half of
-*          the series sources' currents;
-*   Tv = (1 - v1)/v1, Ti = i2/(1 - i2), T = (Tv*Ti - 1)/(Tv + Ti + 2)   (positive at DC).
-*   ugf_mhz: frequency where |T| = 1; pm_deg = 180 + phase(T) there.
-* a0_db: the OTA's own DC gain, v(oap,oan)/v(sumn,sump) at 1 kHz in run 1 (the loop is broken,
-*   so this is the amplifier in place with its real load and bias; the 10 Mohm paths only
-*   load the summing nodes), at mid swing;
-* a0_min_db: the same with the OTA outputs held +/-0.25 V a side off the 0.9 V common mode (DC
-*   values on the series break sources, opposite signs), the worse sign.
-*
-* Common-mode loop (cm_pm_deg). The CMFB loop (outputs -> CMFB capacitors -> control node ->
-* CMFB half of the bottom current sources -> outputs) closes inside the OTA cell, so the output
-* break above does not open it. It is measured from the outputs' common-mode impedance instead
-* (Blackman): a common-mode ac current into both outputs gives Zc with the loop working, and Zo
-* with the control node held at ac ground by a bench-only 1 uF capacitor (same operating point);
-* T_cm = Zo/Zc - 1, cm_pm_deg = 180 + phase(T_cm) where |T_cm| = 1. Holding the node at ground
-* also loads the outputs with the full CMFB capacitance instead of its share left by the node's
-* swing (about 60 fF more on about 1.3 pF a side), so T_cm reads a few per cent low; the phase
-* at crossover moves by about a degree. The CMFB loop is meaningful at DC here because the
-* bench's DC model of the refresh capacitors (below) closes it at DC as the switched capacitors
-* do over many periods; above about 100 kHz the capacitors, not the 10 Mohm path, carry it.
-*
-* Operating point (design review R4). The summing nodes and the CMFB control node touch only
-* capacitors and open switches, so .op needs DC paths there (bench only):
-*   across each Cf (summing node to the output it returns): the DC state of flip-around feedback;
-*   from the control node to the level the refresh capacitors' charge sets over many periods:
-*     v(ctrl) = v(nominal bias) + (output common mode - (v(refp) + v(refn))/2).
-*   They are 10 Mohm, not the 1 Tohm of the plan: the off switches on these nodes leak (off
-*   transmission gates, junctions), about 0.1 to a few Gohm in all, and a 1 Tohm path lost to
-*   them (first try: output common mode 0.21 V in .op, 170 mV off the transient). 10 Mohm
-*   dominates the leakage (error about 1 mV) and is still far above the capacitors' impedance
-*   above 1 MHz (300 fF: 5 kohm at 100 MHz, the loop crossover), so pm_deg, ugf_mhz and
-*   cm_pm_deg do not see it; a0 is a ratio of the OTA's own output and input, unaffected.
-*   The nominal bias (the node that the refresh capacitors sample against during cmr) and the
-*   control node are internal nets of the OTA, reached by name (xota.vbn, xota.vctrl).
-* Check: a transient of this same network with this stage's phases toggling (sample, amplify;
-* the CMFB refreshing every period) for 12 periods, started from that .op; at the end of the last
-* amplification phase the output common mode and the control level must lie within 10 mV of the
-* .op values. If not, pm_deg is not printed and the row fails. op_err_mv prints the larger
-* difference.
+* bilby-range ota_pm7: ota_pm with stage 7's own load
+*------------------------------------------------------------------------------
+* ota_pm7.sp  Stage 7's OTA loop gain with its own load
+*------------------------------------------------------------------------------
+* The network, figures and operating-point check of ota_pm.sp, with stage 7's load in place of a
+* next stage: the final comparator sampling and the converter core's nine 75 fF units a side.
 
 .include $ROOT/ip/ota.spice
 .include $ROOT/ip/mdac.spice
@@ -76,6 +12,7 @@
 
 .param tper=40n
 
+*---- supply and sources ------------------------------------------------------
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 
@@ -94,7 +31,8 @@ Vin sin 0 0.9
 Rinp sin vinp 100
 Rinn sin vinn 100
 
-* --- this stage's phases, 50 ohm, 200 ps edges; at t = 0 (and so in .op and .ac) in amplification
+*---- this stage's phases -----------------------------------------------------
+* 50 ohm, 200 ps edges; at t = 0, and so in .op and .ac, in amplification
 * pa (and sz, DAC code 0) high 19.4 ns; ps 18.8 ns; pse falls 0.5 ns before ps; 0.7 ns gaps
 Vpa spa 0 pulse({vdd} 0 19n 0.2n 0.2n 20.2n {tper})
 Vpab spab 0 pulse(0 {vdd} 19n 0.2n 0.2n 20.2n {tper})
@@ -117,12 +55,14 @@ Rps sps ps 50
 Rpsb spsb psb 50
 Rpe spe pse 50
 Rpeb speb pseb 50
-* --- the next stage's phases, held in its sampling phase; DAC selects of both stages off
+*---- next stage's phases -----------------------------------------------------
+* held in its sampling phase; DAC selects of both stages off
 Vhi shi 0 {vdd}
 Rhi shi hi 50
 Rlo vss lo 50
 
-* --- this stage: MDAC in amplification (code 0), OTA; the loop broken at the OTA outputs
+*---- this stage --------------------------------------------------------------
+* MDAC in amplification (code 0) and OTA, the loop broken at the OTA outputs
 XMDAC vinp vinn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab lo hi lo hi sz szb vdd vss mdac
 XOTA sumn sump oap oan refp refn ib ps psb pae paeb vdd vss ota
 Vbkp outp oap dc 0 ac 0
@@ -135,7 +75,8 @@ CWSN sumn vss 10f
 * this network has no code lines: their wire estimates go to vss, as a floating node breaks the .op
 XLNK outp outn vss vss vss link
 
-* --- load: stage 7 drives only the final comparator (thp = thn = vcmi) sampling, and the
+*---- load --------------------------------------------------------------------
+* stage 7 drives only the final comparator (thp = thn = vcmi) sampling, and the ---
 * converter core's dummy load of nine 75 fF MIM units a side (ip/adc_core.spice)
 XCMP8 outp outn vcmi vcmi vcmi hi lo hi lo lo hi lo q8 qb8 d8 vdd vss cmp
 .nodeset v(q8)=0 v(qb8)={vdd}
@@ -158,17 +99,17 @@ XDLn7 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn8 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn9 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
-* --- bench-only DC stand-in for the boost of each closed bootstrapped switch (mdac_bsw)
+*---- boost stand-in for .op --------------------------------------------------
 * A .op cannot charge a boost capacitor, so a bootstrapped switch would sit at its unboosted gate
 * level (about vdd - 2 Vt) and read kilohms in the .ac runs. Each closed one gets its gate held at
 * its input plus 0.9 vdd (its measured gate drive) through 1 ohm for the .op and .ac runs; before
-* the R4 transient the 1 ohm is altered to 1e15 ohm, so that the transient runs the real boost.
+* the check's transient the 1 ohm is altered to 1e15 ohm, so that the transient runs the real boost.
 Vbf1 bf1 outp {0.9*vdd}
 Rbf1 bf1 xmdac.xfbp.g 1
 Vbf2 bf2 outn {0.9*vdd}
 Rbf2 bf2 xmdac.xfbn.g 1
 
-* --- bench-only DC paths (10 Mohm), see the header
+*---- DC paths for .op --------------------------------------------------------
 RDCP sump outp 10meg
 RDCN sumn outn 10meg
 Bcm cm vss v = v(xota.vbn) + 0.5*(v(oap) + v(oan)) - 0.5*(v(refp) + v(refn))
@@ -180,12 +121,12 @@ CVG xota.vctrl vss 1e-18
 set units=degrees
 save oap oan outp outn sump sumn xota.vctrl xota.vbn i(vbkp) i(vbkn) i(vsup)
 
-* --- operating point at mid swing
+*---- operating point at mid swing --------------------------------------------
 op
 let ocm_op = 0.5*(v(oap) + v(oan))
 let ctl_op = v(xota.vctrl)
 
-* --- differential loop gain, Tian's method
+*---- differential loop gain, Tian's method -----------------------------------
 alter vbkp acmag = 1
 alter vbkn acmag = -1
 ac dec 20 1k 10g
@@ -211,7 +152,7 @@ set pm_s = "$&pm"
 set ugf_s = "$&ugf_mhz"
 set a0_s = "$&a0_mid"
 
-* --- common-mode loop: outputs' common-mode impedance, loop working and control node grounded
+*---- common-mode loop --------------------------------------------------------
 alter ibkp acmag = 1
 alter ibkn acmag = 1
 ac dec 20 1k 10g
@@ -230,7 +171,7 @@ alter cvg = 1e-18
 alter ibkp acmag = 0
 alter ibkn acmag = 0
 
-* --- gain at the swing ends: OTA outputs +/-0.25 V a side off 0.9 V, both signs
+*---- gain at the swing ends --------------------------------------------------
 alter vbkp dc = -0.25
 alter vbkn dc = 0.25
 op
@@ -255,7 +196,8 @@ alter vbkn dc = 0
 alter vbkp acmag = 0
 alter vbkn acmag = 0
 
-* --- R4 check: the same network's transient steady state against the .op
+*---- operating-point check ---------------------------------------------------
+* the same network's transient steady state against the .op
 alter rbf1 = 1e15
 alter rbf2 = 1e15
 tran 0.1n 498n

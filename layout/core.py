@@ -9,12 +9,13 @@ import sys
 import klayout.db as db
 
 import cmp
+import mdac
 import ota
 import prims
 
 # ---- cell modules --------------------------------------------------------------
 # Each module draws one cell: draw(layout) returns its top cell, named as the module.
-MODULES = [ota, cmp]
+MODULES = [ota, mdac, cmp]
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

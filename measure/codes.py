@@ -1,18 +1,6 @@
-"""Output codes of the whole converter against the ideal transfer (architecture, Signals and levels).
-
-    code = clamp(floor((v / Vref + 1) * 128), 0, 255)
-
-with v the differential input at the stage-1 sampling instant: the 50% fall of stage 1's early
-sampling phase (pse = p1e), read from the same run. Nothing is fitted: no delay, gain or offset.
-The input is the bench source's own voltage (sinp - sinn, behind the 100 ohm a side): the
-converter's pins are kicked by its own switches as they open, right after the sample is taken,
-and the converter answers for that kick and for the 100 ohm tracking lag alike.
-
-The transistor run writes one table (ngspice wrdata after linearize: time, then named columns).
-From it this module finds the sampling instants, the input there, the output word LATENCY
-periods later (read half a period after the dclk rising edge that clocks it out), the stage codes
-at the instants the logic captures them, and the mean supply power.
-"""
+# ------------------------------------------------------------------------------
+# codes.py  Converter codes against the ideal transfer
+# ------------------------------------------------------------------------------
 import math
 
 import numpy as np

@@ -1,23 +1,6 @@
-"""First-stage residue error (architecture, Benches: residue).
-
-For each input level the residue bench records the differential input at the stage-1 sampling
-instant, the differential residue at the end of amplification (just before the amplification phase
-falls) and the stage's code. The error of one level is
-
-    e = residue - (2 vin - D Vref),   D = -1, 0, +1 for codes 00, 01, 10
-
-and the figure is max |e - mean(e)| in mV: the constant offset is removed, nothing else.
-
-Used as the residue bench's post script: reads the waveforms in residue.dat from $SIGNOFF_DIR
-(ngspice wrdata: sinp sinn o1p o1n p1e p2e s1c1 s1c0) and prints err_mv, the removed offset and
-the worst level's input. For each level:
-  - the input is the bench source's own voltage (sinp - sinn, behind the 100 ohm), at the 50% fall
-    of p1e: the converter's pins are kicked by its own switches as they open, right after the
-    sample is taken, and that kick is not the signal;
-  - the residue and the stage's code are read at the end of amplification, where p2e's fall
-    crosses 90% of vdd: the next stage's top-plate switches are still closed there, so the value
-    is the one that stage is about to hold, before their opening kicks the output.
-"""
+# ------------------------------------------------------------------------------
+# residue.py  First-stage residue error from the residue bench
+# ------------------------------------------------------------------------------
 import os
 import sys
 

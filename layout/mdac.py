@@ -1,0 +1,774 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# mdac.py  MDAC layout: capacitor array, bootstrapped switches, gates
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import klayout.db as db
+
+import prims
+
+NAME = "mdac"
+PORTS = ("inp inn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab sp spb sn snb sz szb "
+         "vdd vss").split()
+
+# ---- capacitor array (um) ------------------------------------------------------
+# Sixteen 75 fF units, 4 x 4, inside a ring of dummies tied to vss. Row 0 is the
+# top row. Every type has its centroid at the centre, and Cs and Cf of one side
+# occupy the same rows and columns, so their ratio also holds under a quadratic
+# gradient. Top plates: sump on the outer columns, joined over row 0; sumn on the
+# two inner columns.
+
+UNIT = 5.97
+HALF = UNIT / 2
+PITCH_X = 7.47
+PITCH_Y = 7.74
+PLATE = prims.MIM_METAL3_OVER_CAPM
+
+# The bottom plate reaches 0.275 um further down for its via2 pair, which Magic
+# keeps 0.14 um from capm; the rows are spaced for that tab.
+TAB = 0.275
+VIA2_TO_CAPM = 0.15
+
+PATTERN = ["ACDB",
+           "BDCA",
+           "BDCA",
+           "ACDB"]
+
+UNIT_NETS = {"A": ("sump", "bsp"), "B": ("sump", "bfp"),
+             "C": ("sumn", "bsn"), "D": ("sumn", "bfn")}
+
+RING_MARGIN = 0.5
+TIE = 0.14
+CHANNEL = 0.9
+EXIT = 0.7
+DROP_Y = 24.3
+BRIDGE_X = 5.5
+
+# bottom-plate buses under the dummy columns
+BUS_X = {"bsp": -18.2, "bfp": -19.2, "bsn": 18.2, "bfn": 19.2}
+
+# track heights from the row centre: to the far bus on the left, to the far bus
+# on the right, to the near bus
+TRACK_OFFSET = {"far_left": 1.0, "far_right": 0.0, "near": -1.0}
+
+
+def unit_x(column):
+    return (column - 1.5) * PITCH_X
+
+
+def unit_y(row):
+    return (1.5 - row) * PITCH_Y
+
+
+def unit_box(row, column):
+    x, y = unit_x(column), unit_y(row)
+    return db.DBox(x - HALF, y - HALF, x + HALF, y + HALF)
+
+
+def drop_x(side):
+    """x of a summing node's drop above the array (side -1: sump, 1: sumn)."""
+    return -side * (unit_x(0) + unit_x(1)) / 2
+
+
+def array_extent():
+    """Outer edge of the dummy ring's bottom plate."""
+    left = unit_x(-1) - HALF - RING_MARGIN
+    bottom = unit_y(4) - HALF - RING_MARGIN
+    return db.DBox(left, bottom, -left, -bottom)
+
+
+# ---- capacitor array: drawing --------------------------------------------------
+
+def draw_array(cell):
+    """Units, dummies and plates; returns {net: [(x, y)]}, the bottom-plate
+    tracks' ends at their buses."""
+    for row, line in enumerate(PATTERN):
+        for column in range(len(line)):
+            capm = unit_box(row, column)
+            prims.mim(cell, UNIT, UNIT, x=capm.left, y=capm.bottom, plate=(0, TAB, 0, 0))
+    draw_dummies(cell)
+    draw_top_plates(cell)
+    return route_bottom_plates(cell)
+
+
+def draw_dummies(cell):
+    # one plate under the whole ring
+    outer = array_extent()
+    inner = db.DBox(unit_x(-1) + HALF + PLATE, unit_y(4) + HALF + PLATE,
+                    unit_x(4) - HALF - PLATE, unit_y(-1) - HALF - PLATE)
+    for shape in (db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+                  db.DBox(outer.left, inner.top, outer.right, outer.top),
+                  db.DBox(outer.left, outer.bottom, inner.left, outer.top),
+                  db.DBox(inner.right, outer.bottom, outer.right, outer.top)):
+        prims.fill(cell, "met3", shape)
+
+    # each top plate tied to the ring's plate just outside its capm
+    for row in range(-1, 5):
+        for column in range(-1, 5):
+            if 0 <= row <= 3 and 0 <= column <= 3:
+                continue
+            capm = prims.fill(cell, "capm", unit_box(row, column))
+            inside = prims.grown(capm, -prims.MIM_CAPM_OVER_VIA3)
+            prims.cut_array(cell, "via3", 0.2, 0.2, inside.left, inside.bottom, inside.right, inside.top)
+            prims.fill(cell, "met4", capm)
+            centre = capm.center()
+            if row in (-1, 4):
+                side = 1 if row < 0 else -1
+                edge = capm.top if side > 0 else capm.bottom
+                cut = db.DBox(centre.x - 0.1, edge + side * TIE, centre.x + 0.1, edge + side * (TIE + 0.2))
+                tab = db.DBox(cut.left - 0.065, min(edge, cut.bottom - 0.065),
+                              cut.right + 0.065, max(edge, cut.top + 0.065))
+            else:
+                side = 1 if column > 0 else -1
+                edge = capm.right if side > 0 else capm.left
+                cut = db.DBox(edge + side * TIE, centre.y - 0.1, edge + side * (TIE + 0.2), centre.y + 0.1)
+                tab = db.DBox(min(edge, cut.left - 0.065), cut.bottom - 0.065,
+                              max(edge, cut.right + 0.065), cut.top + 0.065)
+            prims.fill(cell, "met4", tab)
+            prims.fill(cell, "via3", cut)
+
+
+def draw_top_plates(cell):
+    top = unit_y(0) + HALF
+    bottom = unit_y(3) - HALF
+    channel_low = top + (PITCH_Y - UNIT - CHANNEL) / 2
+    channel_high = channel_low + CHANNEL
+
+    # sumn: the inner columns as one plate
+    prims.box(cell, "met4", unit_x(1) - HALF, bottom, unit_x(2) + HALF, top)
+
+    # sump: outer columns and the channel over row 0
+    for column in (0, 3):
+        prims.box(cell, "met4", unit_x(column) - HALF, bottom, unit_x(column) + HALF, channel_high)
+    prims.box(cell, "met4", unit_x(0) - HALF, channel_low, unit_x(3) + HALF, channel_high)
+
+    # sump leaves between two dummies of the top row
+    x = drop_x(-1)
+    prims.box(cell, "met4", x - EXIT / 2, channel_low, x + EXIT / 2, DROP_Y)
+    prims.via_stack(cell, x, DROP_Y, "met2", "met4", direction="h")
+
+    # sumn rises to met5 in the gap under row 0 and crosses the channel and the dummies
+    gap_y = (unit_y(0) + unit_y(1)) / 2
+    x = drop_x(1)
+    prims.via_stack(cell, BRIDGE_X, gap_y, "met4", "met5")
+    prims.box(cell, "met5", BRIDGE_X - 0.8, gap_y - 0.8, BRIDGE_X + 0.8, DROP_Y + 0.8)
+    prims.box(cell, "met5", BRIDGE_X - 0.8, DROP_Y - 0.8, x + 0.8, DROP_Y + 0.8)
+    prims.via_stack(cell, x, DROP_Y, "met4", "met5")
+    prims.via_stack(cell, x, DROP_Y, "met2", "met4", direction="h")
+
+
+def route_bottom_plates(cell):
+    ends = {}
+    for row, line in enumerate(PATTERN):
+        for column, kind in enumerate(line):
+            net = UNIT_NETS[kind][1]
+            x, y = unit_x(column), unit_y(row)
+            bus = BUS_X[net]
+
+            # via2 pair on the tab, met2 up into the row
+            cut_top = y - HALF - VIA2_TO_CAPM
+            cuts = prims.cut_array(cell, "via2", 0.2, 0.2, x - 0.3, cut_top - 0.2, x + 0.3, cut_top)
+            prims.fill(cell, "met2", db.DBox(cuts.left - 0.085, cuts.bottom - 0.04,
+                                             cuts.right + 0.085, cuts.top + 0.04))
+
+            # met1 track under the row out to the bus
+            if (bus < 0) == (column < 2):
+                track_y = y + TRACK_OFFSET["near"]
+            else:
+                track_y = y + TRACK_OFFSET["far_left" if bus < 0 else "far_right"]
+            prims.box(cell, "met2", x - 0.14, cuts.bottom, x + 0.14, track_y + 0.16)
+            prims.via_stack(cell, x, track_y, "met1", "met2", direction="v")
+            prims.wire(cell, "met1", x, track_y, bus, track_y, 0.26)
+            prims.via_stack(cell, bus, track_y, "met1", "met2", direction="v")
+            ends.setdefault(net, []).append((bus, track_y))
+    return ends
+
+
+# ---- common drawing ------------------------------------------------------------
+
+L = 0.15
+FINGER_MAX = 4.0
+RING = prims.TAP_WIDTH
+TRACK = 0.45
+DEVICE_GAP = 0.45
+IMPLANT_GAP = 0.6
+TAP_GAP = 0.45
+
+
+class Device:
+    """One row of a device table, with its fingers of at most 4 um."""
+
+    def __init__(self, name, model, width, drain, gate, source, body):
+        self.name, self.model = name, model
+        self.drain, self.gate, self.source, self.body = drain, gate, source, body
+        self.fingers = max(1, int(-(-width // FINGER_MAX)))
+        self.w = width / self.fingers
+        self.length = prims.mos_length(L, self.fingers)
+        self.nmos = prims.MODELS[model]["type"] == "n"
+        self.mos = None
+
+    def net(self, column):
+        return self.source if column % 2 == 0 else self.drain
+
+    def nets(self):
+        return [self.net(i) for i in range(self.fingers + 1)]
+
+
+class Block:
+    """A drawn sub-cell: the cell, its port points {net: (x, y)} and its size."""
+
+    def __init__(self, cell, ports, width, height):
+        self.cell, self.ports, self.width, self.height = cell, ports, width, height
+
+
+def via1(cell, x, y, direction="h"):
+    return prims.via_stack(cell, x, y, "met1", "met2", direction=direction)
+
+
+def vline(cell, x, y0, y1, name="met1", width=0.26):
+    return prims.box(cell, name, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def hline(cell, y, x0, x1, name="met1", width=0.26):
+    return prims.box(cell, name, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+# ---- bootstrapped switch -------------------------------------------------------
+# One row for each device of mdac_bsw in ip/mdac.spice: name, model, width (um,
+# or "wms", the switch's parameter), drain, gate, source, body. A pfet's body
+# names its n-well, which gets its own ring.
+
+BSW_DEVICES = [
+    ("MS",   "nfet_01v8_lvt", "wms", "a",   "g",   "b",   "vss"),
+    ("MNA",  "nfet_01v8_lvt", 4,     "x",   "g",   "a",   "vss"),
+    ("MNX",  "nfet_01v8",     2,     "x",   "pa",  "vss", "vss"),
+    ("MNP1", "nfet_01v8",     1,     "p",   "ps",  "x",   "vss"),
+    ("MNP2", "nfet_01v8",     1,     "p",   "g",   "x",   "vss"),
+    ("MNG1", "nfet_01v8",     4,     "g",   "vdd", "m",   "vss"),
+    ("MNG2", "nfet_01v8",     2,     "m",   "psb", "vss", "vss"),
+    ("MNK",  "nfet_01v8",     2,     "vdd", "ps",  "m",   "vss"),
+    ("MPT",  "pfet_01v8",     2,     "vdd", "g",   "t",   "t"),
+    ("MPG",  "pfet_01v8",     2,     "g",   "p",   "t",   "t"),
+    ("MPP",  "pfet_01v8",     1,     "p",   "ps",  "vdd", "vdd"),
+]
+
+# boost capacitor: top net, bottom net, 75 fF units on one plate
+BSW_BOOST = ("t", "x", 4)
+
+BSW_LEFT = ("a", "ps", "psb", "pa", "vdd")
+BSW_RIGHT = ("b",)
+EDGE = 1.0
+BOOST_GAP = 0.84
+BOOST_PLATE = 2 * UNIT + BOOST_GAP + 2 * PLATE
+CELL_PITCH = BOOST_PLATE + prims.MIM_PLATE_SPACE
+
+
+class Tracks:
+    """Horizontal met2 tracks of one region, one a net, from 'low' upwards."""
+
+    def __init__(self, low, nets):
+        self.y = {net: low + i * TRACK for i, net in enumerate(nets)}
+        self.span = {}
+
+    def top(self):
+        return max(self.y.values())
+
+    def reach(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self, cell):
+        for net, (low, high) in self.span.items():
+            prims.box(cell, "met2", low - 0.185, self.y[net] - 0.14, high + 0.185, self.y[net] + 0.14)
+
+
+def first_seen(nets):
+    result = []
+    for net in nets:
+        if net != "vss" and net not in result:
+            result.append(net)
+    return result
+
+
+def draw_bsw(layout, wms):
+    """Bootstrapped switch of switch width wms. nfets in a p-ring, each pfet
+    well in its own n-ring above it, the boost capacitor over both. Every net
+    has a met2 track in each region it reaches; a met1 jumper at the left joins
+    a net's tracks."""
+    cell = layout.create_cell(f"mdac_bsw_w{int(wms)}")
+    devices = [Device(name, model, wms if width == "wms" else width, d, g, s, b)
+               for name, model, width, d, g, s, b in BSW_DEVICES]
+    nmos = [d for d in devices if d.nmos]
+    pmos = [d for d in devices if not d.nmos]
+    wells = {}
+    for device in pmos:
+        wells.setdefault(device.body, []).append(device)
+
+    # regions, bottom to top: nfet sources and drains, nfet gates, pfet gates, pfet sources and drains
+    n_bottom = RING + TAP_GAP
+    n_top = n_bottom + max(d.w for d in nmos)
+    n_tracks = Tracks(n_bottom + 0.4, first_seen(n for d in nmos for n in d.nets()))
+    assert n_tracks.top() + 0.13 <= n_top - 0.235, "the nfet tracks do not fit beside the widest nfet"
+    lower = Tracks(n_top + 0.88, first_seen(d.gate for d in nmos))
+    upper = Tracks(lower.top() + TRACK, first_seen(d.gate for d in pmos))
+    ring_top = upper.top() + 0.33
+    well_bottom = ring_top + RING + 0.31
+    p_bottom = well_bottom + RING + 0.75
+    p_tracks = Tracks(p_bottom + 0.35, first_seen(n for d in pmos for n in d.nets()))
+    well_top = max(p_bottom + max(d.w for d in pmos), p_tracks.top() + 0.3) + 0.3 + RING
+    regions = [n_tracks, lower, upper, p_tracks]
+
+    # jumper slots, one for each net in more than one region
+    jumped = sorted(net for net in set().union(*(r.y for r in regions)) if sum(net in r.y for r in regions) > 1)
+    slots = {net: RING + 0.4 + i * TRACK for i, net in enumerate(jumped)}
+    slots_right = max(slots.values(), default=RING)
+
+    # nfets top-aligned, so that every gate pad sits on one line
+    x = slots_right + 0.13 + DEVICE_GAP
+    for i, device in enumerate(nmos):
+        if i:
+            lvt = prims.MODELS[nmos[i - 1].model]["lvt"] != prims.MODELS[device.model]["lvt"]
+            x += IMPLANT_GAP if lvt else DEVICE_GAP
+        device.mos = prims.mosfet(cell, device.model, device.w, L, x=x, y=n_top - device.w, nf=device.fingers,
+                                  gate="top")
+        x += device.length
+    ring_right = x + TAP_GAP + RING
+    prims.guard_ring(cell, "p", 0, 0, ring_right, ring_top + RING, metal_sides=("bottom", "right", "left"))
+
+    # pfets bottom-aligned, a ring for each well
+    ring_x = slots_right + 0.33
+    rings = {}
+    for body, group in wells.items():
+        x = ring_x + RING + TAP_GAP
+        for i, device in enumerate(group):
+            if i:
+                x += DEVICE_GAP
+            device.mos = prims.mosfet(cell, device.model, device.w, L, x=x, y=p_bottom, nf=device.fingers,
+                                      gate="bottom", well=False)
+            x += device.length
+        right = x + TAP_GAP + RING
+        rings[body] = prims.guard_ring(cell, "n", ring_x, well_bottom, right, well_top,
+                                       metal_sides=("right", "top", "left"))
+        ring_x = right + 2 * prims.NWELL_OVER_NTAP + 1.4
+    width = max(ring_right, ring_x - 2 * prims.NWELL_OVER_NTAP - 1.4)
+
+    # sources and drains to their tracks; vss straight down to the ring
+    for device in nmos:
+        for i, net in enumerate(device.nets()):
+            column = device.mos.columns[i]
+            if net == "vss":
+                prims.box(cell, "met1", column.left, RING / 2, column.right, column.top)
+                continue
+            y = n_tracks.y[net]
+            prims.box(cell, "met1", column.left, min(column.bottom, y - 0.16), column.right, column.top)
+            via1(cell, column.center().x, y)
+            n_tracks.reach(net, column.center().x)
+    for device in pmos:
+        for i, net in enumerate(device.nets()):
+            column = device.mos.columns[i]
+            y = p_tracks.y[net]
+            prims.box(cell, "met1", column.left, column.bottom, column.right, max(column.top, y + 0.16))
+            via1(cell, column.center().x, y)
+            p_tracks.reach(net, column.center().x)
+
+    # gates to their tracks
+    for group, tracks, up in ((nmos, lower, True), (pmos, upper, False)):
+        for device in group:
+            pad = device.mos.gates[0]
+            x, y = pad.center().x, tracks.y[device.gate]
+            vline(cell, x, pad.bottom if up else pad.top, y + (0.16 if up else -0.16))
+            via1(cell, x, y)
+            tracks.reach(device.gate, x)
+
+    # jumpers
+    for net, x in slots.items():
+        ys = [r.y[net] for r in regions if net in r.y]
+        vline(cell, x, min(ys) - 0.16, max(ys) + 0.16)
+        for region in regions:
+            if net in region.y:
+                via1(cell, x, region.y[net])
+                region.reach(net, x)
+
+    # wells tied through their rings' left sides
+    for body, ring in rings.items():
+        x = ring.sides[3].center().x
+        via1(cell, x, p_tracks.y[body])
+        p_tracks.reach(body, x)
+
+    # boost capacitor; its top plate comes down to met2 left of the bottom plate
+    top_net, bottom_net, count = BSW_BOOST
+    plate = prims.fill(cell, "met3", db.DBox(EDGE, 0.2, EDGE + BOOST_PLATE, 0.2 + BOOST_PLATE))
+    top = None
+    for i in range(count):
+        x0 = plate.left + PLATE + (i % 2) * (UNIT + BOOST_GAP)
+        y0 = plate.bottom + PLATE + (i // 2) * (UNIT + BOOST_GAP)
+        unit = prims.mim(cell, UNIT, UNIT, x=x0, y=y0)
+        top = unit.top if top is None else top + unit.top
+    prims.fill(cell, "met4", top)
+    x, y = plate.left + PLATE + UNIT + BOOST_GAP / 2, n_tracks.y[bottom_net]
+    prims.via_stack(cell, x, y, "met2", "met3", direction="h")
+    n_tracks.reach(bottom_net, x)
+    x, y = -0.6, p_tracks.y[top_net]
+    prims.via_stack(cell, x, y, "met2", "met4", direction="h")
+    prims.box(cell, "met4", x - 0.37, y - 0.2, top.left + 0.5, y + 0.2)
+    p_tracks.reach(top_net, x)
+
+    # ports at the edges
+    ports = {"vss": (RING / 2, RING + 0.3)}
+    for net in BSW_LEFT:
+        region = next(r for r in regions if net in r.y)
+        region.reach(net, -EDGE)
+        ports[net] = (-EDGE, region.y[net])
+    for net in BSW_RIGHT:
+        region = next(r for r in regions if net in r.y)
+        region.reach(net, width + EDGE)
+        ports[net] = (width + EDGE, region.y[net])
+
+    for region in regions:
+        region.draw(cell)
+    prims.close_gaps(cell)
+    return Block(cell, ports, width, well_top)
+
+
+# ---- transmission gate ---------------------------------------------------------
+# mdac_tg in ip/mdac.spice: nfet and pfet side by side, each in its ring, gates
+# down. a leaves on the left, b on the right.
+
+TG_DEVICES = [
+    ("MN", "nfet_01v8_lvt", "wn", "a", "c",  "b", "vss"),
+    ("MP", "pfet_01v8",     "wp", "a", "cb", "b", "vdd"),
+]
+
+TG_PAD = 1.01
+TG_SIDE_GAP = 0.35
+TG_EDGE = 0.5
+TG_TIE = 0.6
+
+
+def draw_tg(layout, wn, wp):
+    cell = layout.create_cell(f"mdac_tg_w{int(wn)}")
+    n, p = [Device(name, model, {"wn": wn, "wp": wp}[width], d, g, s, b)
+            for name, model, width, d, g, s, b in TG_DEVICES]
+    height = TG_PAD + max(n.w, p.w) + TAP_GAP + RING
+
+    # devices in their rings
+    x = RING + TAP_GAP
+    n.mos = prims.mosfet(cell, n.model, n.w, L, x=x, y=TG_PAD, nf=n.fingers, gate="bottom")
+    p_ring = x + n.length + TAP_GAP + RING
+    prims.guard_ring(cell, "p", 0, 0, p_ring, height, metal_sides=("right", "top", "left"))
+    n_ring = p_ring + TG_SIDE_GAP
+    x = n_ring + RING + TAP_GAP
+    p.mos = prims.mosfet(cell, p.model, p.w, L, x=x, y=TG_PAD, nf=p.fingers, gate="bottom", well=False)
+    width = x + p.length + TAP_GAP + RING
+    prims.guard_ring(cell, "n", n_ring, 0, width, height, metal_sides=("right", "top", "left"))
+
+    # columns to the a and b straps
+    straps = {"a": TG_PAD + 0.3 * min(n.w, p.w), "b": TG_PAD + 0.7 * min(n.w, p.w)}
+    xs = {"a": [], "b": []}
+    for device in (n, p):
+        for i, net in enumerate(device.nets()):
+            x = device.mos.columns[i].center().x
+            via1(cell, x, straps[net])
+            xs[net].append(x)
+    hline(cell, straps["a"], -TG_EDGE, max(xs["a"]) + 0.16, "met2", 0.28)
+    hline(cell, straps["b"], min(xs["b"]) - 0.16, width + TG_EDGE, "met2", 0.28)
+
+    # gates down through the rings' bottom sides
+    ports = {"a": (-TG_EDGE, straps["a"]), "b": (width + TG_EDGE, straps["b"]),
+             "vss": (RING / 2, TG_TIE), "vdd": (width - RING / 2, TG_TIE)}
+    for device in (n, p):
+        pad = device.mos.gates[0]
+        x = pad.center().x
+        vline(cell, x, -0.45, pad.top)
+        via1(cell, x, -0.45, "v")
+        ports[device.gate] = (x, -0.45)
+    prims.close_gaps(cell)
+    return Block(cell, ports, width, height)
+
+
+# ---- floorplan (um) ------------------------------------------------------------
+# The p side lies at x < 0 and the n side is its mirror image. Beside the array
+# each side has a column of bootstrapped switches, then their signal lines and
+# the clock and supply rails, which turn under the lower gate row and run across.
+# Both gate rows sit under the dummy ring. The upper row takes its supply and vcmi
+# through the channel beside the array, so no clock rail comes near the summing
+# nodes.
+
+# column of bootstrapped switches, top to bottom: name, wms, a, b, and the nets
+# on the cell's ps, psb and pa ports (named for the p side)
+COLUMN = [
+    ("XSSP", 16, "inp",  "bsp", ("ps", "psb", "pa")),
+    ("XSFP", 16, "inp",  "bfp", ("ps", "psb", "pa")),
+    ("XDPP", 4,  "refp", "bsp", ("sp", "spb", "ps")),
+    ("XFBP", 4,  "outp", "bfp", ("pa", "pab", "ps")),
+]
+COLUMN_X = -37.45
+# keeps every b join clear of the bottom-plate tracks
+COLUMN_BOTTOM = -23.5
+B_JOIN = -21.3
+
+# signal lines left of the column, from the cells' origin
+SIGNAL_X = {"in": -1.5, "out": -2.0, "refp": -2.5}
+
+# rails, outermost first
+RAILS = ["vss", "vdd", "ps", "psb", "pa", "pab", "sp", "spb"]
+RAIL_PITCH = 0.5
+RAIL_WIDTH = 0.3
+RAIL_INNER = -3.1
+
+# channel lines between the column and the array
+CHANNEL_X = {"vcmi": -20.7, "vdd": -20.2, "vss": -19.7}
+
+# gate row under the array: name, wn = wp, a, b, c, cb, mirrored, left edge
+GATES = [
+    ("XDNP", 4, "bsp",  "refn", "sn", "snb", False, -15.325),
+    ("XDZP", 4, "bsp",  "vcmi", "sz", "szb", False, -8.955),
+    ("XRST", 2, "outp", "outn", "ps", "psb", False, None),
+    ("XDZN", 4, "bsn",  "vcmi", "sz", "szb", True,  4.185),
+    ("XDPN", 4, "bsn",  "refn", "sp", "spb", True,  10.555),
+]
+GATE_TOP = -17.0
+
+# lines under the gate row, top to bottom, then the bus
+LINES = {"bs": -23.8, "refn": -24.3, "vcmi": -24.8, "out": -25.3, "refp": -25.8}
+BUS = ["szb", "sz", "snb", "sn", "spb", "sp", "pab", "pa", "psb", "ps", "vdd", "vss"]
+BUS_TOP = -26.5
+
+# summing-node gates over the array: name, wn = wp, a, b, mirrored, left edge
+TOP_GATES = [
+    ("XTP", 8,  "sump", "vcmi", True,  -14.63),
+    ("XTD", 16, "sump", "sumn", False, None),
+    ("XTN", 8,  "sumn", "vcmi", False, 9.0),
+]
+TOP_GATE_BOTTOM = 22.2
+TOP_LINES = {"vcmi": 29.0, "pseb": 29.6, "pse": 30.2, "vdd": 30.8, "vss": 31.4}
+
+MIRRORED = {"inp": "inn", "outp": "outn", "bsp": "bsn", "bfp": "bfn", "sp": "sn", "spb": "snb", "sump": "sumn"}
+
+
+def swap(net, side):
+    """A p side net's name on the given side."""
+    return MIRRORED.get(net, net) if side > 0 else net
+
+
+def rail_x(side, name):
+    """x of a rail, by its p side name."""
+    index = RAILS.index(name)
+    return -side * (COLUMN_X + RAIL_INNER - (len(RAILS) - 1 - index) * RAIL_PITCH)
+
+
+def bus_y(net):
+    return BUS_TOP - BUS.index(net) * RAIL_PITCH
+
+
+def place(cell, block, x, y, mirror=False, flip=False):
+    """Instance of a block with its outline's lower left corner at (x, y);
+    returns the transformation of its port points."""
+    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+            (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(mirror, flip)]
+    shift = db.DVector(x + (block.width if mirror else 0), y + (block.height if flip else 0))
+    transform = db.DTrans(code, shift)
+    cell.insert(db.DCellInstArray(block.cell.cell_index(), transform))
+
+    def port(name):
+        point = transform * db.DPoint(*block.ports[name])
+        return point.x, point.y
+    return port
+
+
+def stub(cell, x, y, y_to):
+    """met2 from a port to a met1 line, joined by via1."""
+    vline(cell, x, y, y_to, "met2", 0.28)
+    via1(cell, x, y_to)
+
+
+class Lines:
+    """Horizontal lines, each drawn once over every point that uses it."""
+
+    def __init__(self, layer="met1"):
+        self.layer = layer
+        self.span = {}
+
+    def use(self, net, y, x):
+        low, high = self.span.get((net, y), (x, x))
+        self.span[net, y] = (min(low, x), max(high, x))
+
+    def draw(self, cell, labelled):
+        for (net, y), (low, high) in sorted(self.span.items(), key=lambda item: -item[0][1]):
+            if self.layer == "met2":
+                width = 0.28
+            else:
+                width = RAIL_WIDTH if y <= BUS_TOP or y >= TOP_LINES["vcmi"] else 0.26
+            shape = hline(cell, y, low - width / 2, high + width / 2, self.layer, width)
+            if net in PORTS and net not in labelled:
+                labelled.add(net)
+                x = shape.center().x
+                prims.label(cell, self.layer, db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1), net)
+
+
+# ---- floorplan: drawing --------------------------------------------------------
+
+def draw_column(cell, switches, side, plate_ends):
+    """Bootstrapped switches of one side and their stubs; returns the span of
+    each signal line beside the column."""
+    signal = {}
+    for i, (name, wms, a, b, clocks) in enumerate(COLUMN):
+        block = switches[wms]
+        x0 = COLUMN_X if side < 0 else -COLUMN_X - block.width
+        port = place(cell, block, x0, COLUMN_BOTTOM + (len(COLUMN) - 1 - i) * CELL_PITCH, mirror=side > 0)
+        assert COLUMN_X + block.width < B_JOIN - 0.3, "the switch reaches into the channel"
+
+        # clocks and supply out to the rails
+        for name, net in list(zip(("ps", "psb", "pa"), clocks)) + [("vdd", "vdd"), ("vss", "vss")]:
+            x, y = port(name)
+            if name == "vss":
+                via1(cell, x, y)
+            hline(cell, y, x, rail_x(side, net), "met2", 0.28)
+            via1(cell, rail_x(side, net), y)
+
+        # a to its signal line
+        key = {"inp": "in", "refp": "refp", "outp": "out"}[a]
+        x, y = port("a")
+        line_x = -side * (COLUMN_X + SIGNAL_X[key])
+        hline(cell, y, x, line_x, "met2", 0.28)
+        via1(cell, line_x, y)
+        low, high = signal.get(key, (y, y))
+        signal[key] = (min(low, y), max(high, y))
+
+        # b across the channel, on met1 over the other bus
+        x, y = port("b")
+        join = -side * B_JOIN
+        bus = BUS_X[swap(b, side)]
+        hline(cell, y, x, join, "met2", 0.28)
+        via1(cell, join, y)
+        hline(cell, y, join, bus)
+        via1(cell, bus, y)
+        plate_ends.setdefault(swap(b, side), []).append((bus, y))
+    return signal
+
+
+def draw_gate_row(cell, gates, lines):
+    for name, width, a, b, c, cb, mirror, left in GATES:
+        block = gates[width]
+        if left is None:
+            left = -block.width / 2
+        port = place(cell, block, left, GATE_TOP - block.height, mirror=mirror)
+        for pin, net in (("a", a), ("b", b)):
+            x, y = port(pin)
+            key = {"bsp": "bs", "bsn": "bs", "outp": "out", "outn": "out"}.get(net, net)
+            stub(cell, x, y, LINES[key])
+            lines.use(net, LINES[key], x)
+        for pin, net in (("c", c), ("cb", cb), ("vss", "vss"), ("vdd", "vdd")):
+            x, y = port(pin)
+            if pin in ("vss", "vdd"):
+                via1(cell, x, y)
+            stub(cell, x, y, bus_y(net))
+            lines.use(net, bus_y(net), x)
+
+
+def draw_top_row(cell, gates, lines, sums):
+    for name, width, a, b, mirror, left in TOP_GATES:
+        block = gates[width]
+        if left is None:
+            left = -block.width / 2
+        port = place(cell, block, left, TOP_GATE_BOTTOM, mirror=mirror, flip=True)
+        for pin, net in (("a", a), ("b", b)):
+            x, y = port(pin)
+            if net == "vcmi":
+                stub(cell, x, y, TOP_LINES["vcmi"])
+                lines.use("vcmi", TOP_LINES["vcmi"], x)
+            else:
+                vline(cell, x, DROP_Y, y, "met2", 0.28)
+                sums.use(net, DROP_Y, x)
+        for pin, net in (("c", "pse"), ("cb", "pseb"), ("vss", "vss"), ("vdd", "vdd")):
+            x, y = port(pin)
+            if pin in ("vss", "vdd"):
+                via1(cell, x, y)
+            stub(cell, x, y, TOP_LINES[net])
+            lines.use(net, TOP_LINES[net], x)
+
+
+def draw_side(cell, switches, side, plate_ends, lines, sums):
+    signal = draw_column(cell, switches, side, plate_ends)
+
+    # signal lines down to their turns
+    for key in ("out", "refp"):
+        x = -side * (COLUMN_X + SIGNAL_X[key])
+        vline(cell, x, LINES[key] - 0.13, signal[key][1] + 0.13)
+        lines.use(swap("outp", side) if key == "out" else "refp", LINES[key], x)
+    low, high = signal["in"]
+    shape = vline(cell, -side * (COLUMN_X + SIGNAL_X["in"]), low - 0.13, high + 0.13)
+    centre = shape.center().y
+    prims.label(cell, "met1", db.DBox(shape.left, centre - 0.1, shape.right, centre + 0.1), swap("inp", side))
+
+    # rails from the top switch down to the bus
+    top = COLUMN_BOTTOM + len(COLUMN) * CELL_PITCH - prims.MIM_PLATE_SPACE
+    for name in RAILS:
+        x, net = rail_x(side, name), swap(name, side)
+        vline(cell, x, bus_y(net) - RAIL_WIDTH / 2, top, "met1", RAIL_WIDTH)
+        lines.use(net, bus_y(net), x)
+
+    # channel lines up to the upper row
+    for net, offset in CHANNEL_X.items():
+        x = -side * offset
+        low = LINES["vcmi"] if net == "vcmi" else bus_y(net)
+        vline(cell, x, low, TOP_LINES[net], "met2", 0.28)
+        for y in (low, TOP_LINES[net]):
+            via1(cell, x, y)
+            lines.use(net, y, x)
+
+    sums.use(swap("sump", side), DROP_Y, drop_x(side))
+
+
+def draw(layout):
+    cell = layout.create_cell(NAME)
+    switches = {wms: draw_bsw(layout, wms) for wms in sorted({row[1] for row in COLUMN})}
+    gates = {width: draw_tg(layout, width, width) for width in sorted({row[1] for row in GATES + TOP_GATES})}
+    lines = Lines()
+    sums = Lines("met2")
+
+    plate_ends = draw_array(cell)
+    for side in (-1, 1):
+        draw_side(cell, switches, side, plate_ends, lines, sums)
+
+    # bottom-plate buses; the Cs buses run on down to the gate row's line
+    for net, ends in plate_ends.items():
+        ys = [y for _, y in ends]
+        x, low = BUS_X[net], min(ys)
+        if net in ("bsp", "bsn"):
+            low = LINES["bs"]
+            via1(cell, x, low)
+            lines.use(net, low, x)
+        vline(cell, x, low - 0.14, max(ys) + 0.14, "met2", 0.28)
+
+    draw_gate_row(cell, gates, lines)
+    draw_top_row(cell, gates, lines, sums)
+
+    # dummy ring down to the first gate's p-ring
+    prims.via_stack(cell, GATES[0][7] + RING / 2, GATE_TOP - 1.5, "met1", "met3", direction="v")
+
+    labelled = set()
+    lines.draw(cell, labelled)
+    sums.draw(cell, labelled)
+    return cell
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.path.join(root, "build", "layout")
+    os.makedirs(folder, exist_ok=True)
+    layout = prims.new_layout()
+    top = draw(layout)
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    path = os.path.join(folder, top.name + ".gds")
+    layout.write(path, options)
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

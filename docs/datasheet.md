@@ -73,7 +73,7 @@ section "The reference design").
 | Feedback capacitors 600 fF [4.3] | Cs = Cf = 300 fF a side, four 75 fF MIM units each, separate instances | kT/C at 8 bits allows it (90 uV rms against a 3.9 mV LSB), and it halves the OTA's load; units let each capacitor take its own mismatch draw |
 | Comparator: two-stage preamplifier, latch and RS latch, up to 12 ns [3.2, 4.2]; a slow comparator took the laid-out SNR from 48.9 to 33.5 dB [4.6] | StrongARM latch with an SR latch of kit cells, no preamplifier; decision at 2 mV overdrive in well under 1 ns at the slow corners | the decision is budgeted inside the amplification phase (3 ns of 19 ns); redundancy absorbs the offset |
 | Threshold from a capacitor ratio C1/(C1+C2) with parasitics in the ratio; 3.4 fF capacitors in the last stage [3.2] | bottom-plate charge redistribution: C1:C2 = 1:3 matched 25 fF units, C1 moved to the reference on the amplification phase, the latch fired 0.5 ns later | parasitics only attenuate, they do not move the threshold (design review R1, R3); the final comparator is the same cell with its thresholds tied |
-| CMOS transmission-gate switches [3.3] | transmission gates with nfet_01v8_lvt n-devices; the input sampling switches bootstrapped | at 1.7 V a plain gate is near threshold with the channel at 0.9 V (design review R8): kilohms at ss_cold |
+| CMOS transmission-gate switches [3.3] | transmission gates with nfet_01v8_lvt n-devices wherever the channel sits near a rail or at vcmi; clock-bootstrapped nfet_01v8_lvt switches for the four input sampling switches, the two flip-around feedback switches and the two DAC switches to refp of every MDAC. This is a change from the specification's transmission-gate switches | at 1.7 V and ss_cold both devices of a gate are near threshold where the channel follows the signal: a 16/16 um sampling gate read 1.0 kohm at 0.9 V and 5.5 kohm near 1.0 V (bench ron) against about 90 ohm in the tracking budget; the feedback switches carry Cf's current inside the OTA's loop at the output's level (0.65 to 1.15 V), where 6/6 um gates left 8.2 mV of residue error at ss_cold; at refp (1.15 V) only a weak pfet conducts in a plain gate. The bootstrapped switch reads 41 to 78 ohm over the corners, flat within 5% over the swing |
 | DAC driven from the latch states | DAC selects decoded from the stage's code and enabled only when both comparators are done | a late decision never connects the previous sample's reference, and the impossible state (1, 0) never shorts refp to refn (design review R2) |
 | D flip-flops clocked by the delayed phases; clock buffers tapered by 4 from x1 to x256 [4.5] | odd stages' codes captured on one edge of dclk and even stages' on the other, then aligned by delay lines; phase drivers of three inverters tapered by about 4 | each code is captured at least 15 ns from any change, and the latency is fixed at 6 periods |
 | Average power 0.349 W [abstract] | 7.53 mW at tt, 25 MS/s (transistors, run A), plus 0.15 mW of logic (flow) | 1.8 V devices and an OTA sized to its real load |
