@@ -104,19 +104,27 @@ XCMPL outp outn refn refp vcmi hi lo hi lo lo hi lo ql qbl dl vdd vss cmp
 * level (about vdd - 2 Vt) and read kilohms in the .ac runs. Each closed one gets its gate held at
 * its input plus 0.9 vdd (its measured gate drive) through 1 ohm for the .op and .ac runs; before
 * the check's transient the 1 ohm is altered to 1e15 ohm, so that the transient runs the real boost.
+* Each gate is reached by its schematic name (x.g) and its extracted one (x_g); the other name is
+* a node of its own that nothing else touches.
 Vbf1 bf1 outp {0.9*vdd}
 Rbf1 bf1 xmdac.xfbp.g 1
+Rbf1x bf1 xmdac.xfbp_g 1
 Vbf2 bf2 outn {0.9*vdd}
 Rbf2 bf2 xmdac.xfbn.g 1
+Rbf2x bf2 xmdac.xfbn_g 1
 * the next stage's four input sampling switches (closed: it samples this stage's output)
 Vbs1 bs1 outp {0.9*vdd}
 Rbs1 bs1 xnmdac.xssp.g 1
+Rbs1x bs1 xnmdac.xssp_g 1
 Vbs2 bs2 outp {0.9*vdd}
 Rbs2 bs2 xnmdac.xsfp.g 1
+Rbs2x bs2 xnmdac.xsfp_g 1
 Vbs3 bs3 outn {0.9*vdd}
 Rbs3 bs3 xnmdac.xssn.g 1
+Rbs3x bs3 xnmdac.xssn_g 1
 Vbs4 bs4 outn {0.9*vdd}
 Rbs4 bs4 xnmdac.xsfn.g 1
+Rbs4x bs4 xnmdac.xsfn_g 1
 
 *---- DC paths for .op --------------------------------------------------------
 RDCP sump outp 10meg
@@ -210,11 +218,17 @@ alter vbkn acmag = 0
 *---- operating-point check ---------------------------------------------------
 * the same network's transient steady state against the .op
 alter rbf1 = 1e15
+alter rbf1x = 1e15
 alter rbf2 = 1e15
+alter rbf2x = 1e15
 alter rbs1 = 1e15
+alter rbs1x = 1e15
 alter rbs2 = 1e15
+alter rbs2x = 1e15
 alter rbs3 = 1e15
+alter rbs3x = 1e15
 alter rbs4 = 1e15
+alter rbs4x = 1e15
 tran 0.1n 498n
 let ocm_t = 0.5*(v(oap) + v(oan))
 meas tran ocm_tr find ocm_t at=498n

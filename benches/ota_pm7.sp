@@ -104,10 +104,14 @@ XDLn9 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 * level (about vdd - 2 Vt) and read kilohms in the .ac runs. Each closed one gets its gate held at
 * its input plus 0.9 vdd (its measured gate drive) through 1 ohm for the .op and .ac runs; before
 * the check's transient the 1 ohm is altered to 1e15 ohm, so that the transient runs the real boost.
+* Each gate is reached by its schematic name (x.g) and its extracted one (x_g); the other name is
+* a node of its own that nothing else touches.
 Vbf1 bf1 outp {0.9*vdd}
 Rbf1 bf1 xmdac.xfbp.g 1
+Rbf1x bf1 xmdac.xfbp_g 1
 Vbf2 bf2 outn {0.9*vdd}
 Rbf2 bf2 xmdac.xfbn.g 1
+Rbf2x bf2 xmdac.xfbn_g 1
 
 *---- DC paths for .op --------------------------------------------------------
 RDCP sump outp 10meg
@@ -199,7 +203,9 @@ alter vbkn acmag = 0
 *---- operating-point check ---------------------------------------------------
 * the same network's transient steady state against the .op
 alter rbf1 = 1e15
+alter rbf1x = 1e15
 alter rbf2 = 1e15
+alter rbf2x = 1e15
 tran 0.1n 498n
 let ocm_t = 0.5*(v(oap) + v(oan))
 meas tran ocm_tr find ocm_t at=498n

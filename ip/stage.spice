@@ -30,11 +30,4 @@ XSZB   sz                   vss vss vdd vdd szb sky130_fd_sc_hd__inv_2
 XC1    hi    lo             vss vss vdd vdd c1  sky130_fd_sc_hd__and2_1
 XC0    hx                   vss vss vdd vdd c0  sky130_fd_sc_hd__buf_1
 
-*---- inner wire estimates -----------------------------------------------------
-* stand for wiring until the extracted stage replaces this netlist
-CWSP   sump vss 10f
-CWSN   sumn vss 10f
-CWS1   sp   vss 5f
-CWS2   sn   vss 5f
-CWS3   sz   vss 5f
 .ends stage

@@ -71,7 +71,7 @@ TAB = 0.325
 # input pair: two rows of two fingers, M1 lower left and upper right (cross-quad)
 PAIR_W      = 2.0
 PAIR_L      = 0.3
-PAIR_ROWS   = (-1.25, 1.6)
+PAIR_ROWS   = (-1.5, 1.35)
 PAIR_X      = -prims.mos_length(PAIR_L, 2) / 2
 DUMMY_X     = -1.88
 
@@ -86,7 +86,7 @@ X_RESET_X   = -1.17
 # vertical lines of the p side
 X_LINE      = -1.02
 GATE_LINE   = -2.08
-LAT_LINE    = -3.85
+LAT_LINE    = -3.55
 DROP_X      = -0.35
 HEAD_VIA_X  = -0.45
 TOP_HEAD_X  = 0.30
@@ -95,9 +95,10 @@ TOP_HEAD_X  = 0.30
 # that mirror into each other, so that both see the same neighbours
 X_LOW       = -0.45
 TAIL_STRAP  = 0.25
-PLATE_Y     = (1.9, 3.4)
-X_CROSS     = {"x1": 2.4, "x2": 2.9}
-TN_CROSS    = 4.45
+X_SHIELD    = (1.73, 3.23)
+X_CROSS     = {"x1": 2.23, "x2": 2.73}
+SHIELD_X    = 2.75
+TN_CROSS    = 4.2
 O_CROSS     = {"o2": 7.75, "o1": 8.25}
 O_SHIELD    = (7.25, 8.75)
 
@@ -134,12 +135,6 @@ def device(cell, side, model, w, l, nf, inner, y, gate="top", **options):
     length = prims.mos_length(l, nf)
     x = -inner - length if side < 0 else inner
     return Placed(prims.mosfet(cell, model, w, l, x=x, y=y, nf=nf, gate=gate, **options), side)
-
-
-def mirrored(cell, side, model, w, l, x, y, **options):
-    """Place a one-finger device at x on the p side, or at its mirror image."""
-    length = prims.mos_length(l, 1)
-    return Placed(prims.mosfet(cell, model, w, l, x=x if side < 0 else -x - length, y=y, **options), side)
 
 
 def vline(cell, x, y0, y1, name="met1", width=0.26):
@@ -323,7 +318,7 @@ def route_capacitors(cell, units, dummies, ends):
                 hline(cell, y, x, end[net], "met2")
                 via1(cell, end[net], y, "h")
 
-        # top plates: one met4 net a side, dropped in the centre gap beside the pair
+        # top plates: one met4 net a side, dropped in the centre gap
         inner_x = units[side, 0, 0].capm.center().x
         outer_x = units[side, 1, 0].capm.center().x
         low_y = units[side, 0, 0].capm.center().y
@@ -333,13 +328,10 @@ def route_capacitors(cell, units, dummies, ends):
         for y in (low_y, high_y):
             hline(cell, y, inner_x, outer_x, "met4", 1.0)
         drop = -side * DROP_X
-        low, high = PLATE_Y
-        prims.box(cell, "met4", inner_x, low - 0.25, drop - side * 0.165, low + 0.25)
-        prims.via_stack(cell, drop, low, "met2", "met4", direction="v")
-        prims.via_stack(cell, drop, high, "met2", "met3", direction="v")
-        for y in PLATE_Y:
-            hline(cell, y, drop, end["t"], "met2")
-            via1(cell, end["t"], y, "h")
+        prims.box(cell, "met4", inner_x, MIDDLE - 0.25, drop - side * 0.165, MIDDLE + 0.25)
+        prims.via_stack(cell, drop, MIDDLE, "met2", "met4", direction="v")
+        hline(cell, MIDDLE, drop, end["t"], "met2")
+        via1(cell, end["t"], MIDDLE, "h")
 
         # dummies: met4 to the plate in the gap, plate to vss
         for row in (-1, 2):
@@ -365,17 +357,18 @@ def draw_pair(cell):
 
     # tail columns joined through the channel, and to the strap
     low, high = rows
-    vline(cell, 0.0, low.columns[1].top - 0.1, high.columns[1].bottom + 0.1, "met1", 0.26)
+    vline(cell, 0.0, low.columns[1].top - 0.1, high.columns[1].bottom + 0.1)
     via1(cell, 0.0, TAIL_STRAP)
     return rows
 
 
 def draw_side(cell, rows):
     """Devices and wiring of the p side of the latch (mirrored for the n side);
-    returns the heads and columns that the crossings need."""
+    returns the points that the crossings and the ports need."""
     side = {}
 
     # dummies at the outer ends of both pair rows, every terminal on vss
+    ties = []
     for y, to_ring in zip(PAIR_ROWS, (RING_BOTTOM + prims.TAP_WIDTH / 2, (P_TAP[0] + P_TAP[1]) / 2)):
         dummy = prims.mosfet(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, x=DUMMY_X, y=y, gate=["top"], gate_metal=False,
                              sd_metal=False)
@@ -384,11 +377,20 @@ def draw_side(cell, rows):
         prims.box(cell, "li1", left.left, pad.bottom, right.right, pad.top)
         for column in dummy.li_columns:
             prims.box(cell, "li1", column.left, column.top - 0.1, column.right, pad.top)
+        centre = pad.center().x
         if to_ring < y:
             prims.box(cell, "li1", left.left, to_ring, left.right, left.bottom + 0.1)
+            ties.append(pad.center())
         else:
-            centre = pad.center().x
             prims.box(cell, "li1", centre - 0.085, pad.top - 0.1, centre + 0.085, to_ring)
+            ties.append(db.DPoint(centre, pad.top + 0.23))
+
+    # vss shields round the x-line crossings, taken from the dummy ties
+    for tie, y in zip(ties, X_SHIELD):
+        mcon(cell, tie.x, tie.y)
+        vline(cell, tie.x, tie.y, y)
+        via1(cell, tie.x, y)
+        hline(cell, y, -SHIELD_X, 0.0, "met2")
 
     # tail half: vss down to the ring, gate out to the lat line, drain to the strap
     tail = prims.mosfet(cell, "nfet_01v8", 2.1, 0.15, x=SIDE_X, y=TAIL_Y, gate="bottom", gate_metal=False)
@@ -410,7 +412,7 @@ def draw_side(cell, rows):
     prims.box(cell, "li1", HEAD_VIA_X - 0.085, head.bottom, head.right, head.top)
     mcon(cell, HEAD_VIA_X, head.center().y, "met2")
     prims.via_stack(cell, DROP_X, head.center().y, "met2", "met3", direction="v")
-    vline(cell, DROP_X, head.center().y, TN_CROSS, "met3", 0.33)
+    vline(cell, DROP_X, head.center().y, MIDDLE, "met3", 0.33)
 
     # cross-coupled nMOS: x1 inner, o1 outer, gate out to the gate line
     cross_n = prims.mosfet(cell, "nfet_01v8", 1.0, 0.15, x=SIDE_X, y=CROSS_N_Y, gate="top", gate_metal=False)
@@ -458,7 +460,7 @@ def draw_side(cell, rows):
 
 
 def draw_crossings(cell, rows, side):
-    """The four places where a net reaches the other side of the axis."""
+    """Runs that reach the other side of the axis: x1/x2, tp/tn and o1/o2."""
     low, high = rows
     x_inner = side["x_inner"]
     o_x = side["o_x"]
@@ -471,7 +473,8 @@ def draw_crossings(cell, rows, side):
         for x in (column, sign * X_LINE, sign * x_inner):
             via1(cell, x, y, "h")
 
-    # tp to the upper right head on met2, tn to the upper left one from higher up
+    # tp to the upper right head on met2, tn to the upper left one from higher
+    # up; both heads get the same met1 stub, so only the met2 runs differ
     head_y = high.gate_li[0].center().y
     prims.via_stack(cell, DROP_X, head_y, "met2", "met3", direction="v")
     hline(cell, head_y, DROP_X, TOP_HEAD_X, "met2")
@@ -480,6 +483,7 @@ def draw_crossings(cell, rows, side):
     hline(cell, TN_CROSS, -DROP_X, -TOP_HEAD_X, "met2")
     prims.via_stack(cell, -TOP_HEAD_X, TN_CROSS, "met1", "met2", direction="v")
     mcon(cell, -TOP_HEAD_X, head_y, "met1")
+    prims.box(cell, "met1", TOP_HEAD_X - 0.13, TN_CROSS - 0.16, TOP_HEAD_X + 0.13, TN_CROSS + 0.16)
     for x in (TOP_HEAD_X, -TOP_HEAD_X):
         vline(cell, x, head_y, TN_CROSS)
 
@@ -507,7 +511,7 @@ def draw_kit_row(cell):
     layout = cell.layout()
     order = [("tapvpwrvgnd_1", False, None), ("inv_1", False, "i1"), ("nor2_1", False, "srq"),
              ("or2_1", True, "done"), ("nor2_1", True, "srqb"), ("inv_1", True, "i2"),
-             ("tapvpwrvgnd_1", False, None)]
+             ("tapvpwrvgnd_1", True, None)]
     x = -sum(prims.kit_width(layout, name) for name, _, _ in order) / 2
     cells, taps = {}, []
     for name, mirror, key in order:
@@ -540,7 +544,7 @@ def draw_kit_row(cell):
     b_in = pin("srqb", "B")
     contact(output, up=True)
     contact(b_in)
-    prims.via_stack(cell, b_in.x, Q_TRACK, "met1", "met2", direction="v")
+    via1(cell, b_in.x, Q_TRACK)
     vline(cell, b_in.x, b_in.y, Q_TRACK)
     ports = {"q": hline(cell, Q_TRACK, output.x, b_in.x, "met2")}
 
@@ -549,7 +553,7 @@ def draw_kit_row(cell):
     b_in = pin("srq", "B")
     contact(output, up=True)
     contact(b_in)
-    prims.via_stack(cell, b_in.x, QB_TRACK, "met1", "met2", direction="v")
+    via1(cell, b_in.x, QB_TRACK)
     vline(cell, b_in.x, QB_TRACK, b_in.y)
     ports["qb"] = hline(cell, QB_TRACK, b_in.x, output.x, "met2")
 

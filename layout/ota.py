@@ -56,9 +56,10 @@ SWITCH_L     = 0.15
 SWITCH_N_Y   = 0.0
 SWITCH_P_Y   = -2.43
 SWITCH_WELL  = (-4.7, -4.35, 4.7, -0.87)
-N_GATE_BUS   = {"cmr": 1.85, "cmrb": 2.35}
-P_GATE_BUS   = {"cmrb": -3.25, "cmr": -3.7}
-GATE_RISER   = {"cmr": -4.2, "cmrb": 4.2}
+N_GATE_BUS   = {"cmr": 1.85, "cmc": 2.35}
+P_GATE_BUS   = {"cmrb": -3.25, "cmcb": -3.7}
+GATE_BUS_END = 4.2      # gate buses span +/- GATE_BUS_END
+GATE_RISER   = {"cmr": -4.2, "cmc": 4.2, "cmrb": -3.2, "cmcb": 3.2}
 VBN_TRACK    = 0.5
 PLATE_TRACK  = -0.72
 OUT_TRACK    = -1.93
@@ -419,19 +420,20 @@ def draw_switches(cell):
             top, bottom = nmos.columns[i], pmos.columns[i]
             strip = p.box(cell, "met1", top.left, bottom.bottom, top.right, top.top)
             columns.setdefault(net(ordered[i], side), []).append(strip)
-        on, off = ("cmr", "cmrb") if sense == "refresh" else ("cmrb", "cmr")
-        stub(cell, nmos.gates[0], N_GATE_BUS[on])
-        stub(cell, pmos.gates[0], P_GATE_BUS[off])
+        gate, gate_bar = ("cmr", "cmrb") if sense == "refresh" else ("cmc", "cmcb")
+        stub(cell, nmos.gates[0], N_GATE_BUS[gate])
+        stub(cell, pmos.gates[0], P_GATE_BUS[gate_bar])
 
-    # gate buses and their risers, which end at the bottom edge
+    # gate buses, each with its own riser to the bottom edge
+    # Via2 pads on the p-gate buses lie along x, because a pad along y would come
+    # within met2 spacing of the other p-gate bus.
     ports = {}
-    for name in ("cmr", "cmrb"):
-        x = GATE_RISER[name]
-        hline(cell, "met2", N_GATE_BUS[name], -x, x)
-        hline(cell, "met2", P_GATE_BUS[name], -x, x)
-        via(cell, x, N_GATE_BUS[name], "met2", "met3")
-        via(cell, x, P_GATE_BUS[name], "met2", "met3", "h")
-        ports[name] = riser(cell, x, BOTTOM_EDGE, N_GATE_BUS[name])
+    for buses, direction in ((N_GATE_BUS, "v"), (P_GATE_BUS, "h")):
+        for name, y in buses.items():
+            x = GATE_RISER[name]
+            hline(cell, "met2", y, -GATE_BUS_END, GATE_BUS_END)
+            via(cell, x, y, "met2", "met3", direction)
+            ports[name] = riser(cell, x, BOTTOM_EDGE, y)
 
     # neighbouring columns on one net
     for name in ("rbp", "rbn", "vctrl"):
@@ -558,7 +560,7 @@ def draw_ports(cell, rings, ports):
     for name in ("outp", "outn"):
         shape = ports[name]
         p.label(cell, "met3", p.box(cell, "met3", shape.left, 4.0, shape.right, 5.0), name)
-    for name in ("cmr", "cmrb", "refp", "refn"):
+    for name in ("cmr", "cmrb", "cmc", "cmcb", "refp", "refn"):
         shape = ports[name]
         p.label(cell, "met3", p.box(cell, "met3", shape.left, BOTTOM_EDGE, shape.right, BOTTOM_EDGE + 0.6), name)
     top = rings["pmos"].sides[2]
