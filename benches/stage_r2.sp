@@ -12,7 +12,7 @@
 *   r2_ref_charge_pc   largest |charge| drawn from refp's source in one amplification phase, pC
 *   r2_res_err_mv      largest |residue - 2 vin| at the end of amplification, mV
 *   r2_sel_lead_ns     largest lead of sz's rise over dd's (both comparators done), ns; <= 0 is right
-* No row binds these figures; docs/design-review.md quotes them.
+* No row binds these figures; the design review table quotes them.
 
 .include $ROOT/ip/ota.spice
 .include $ROOT/ip/mdac.spice

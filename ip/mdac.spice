@@ -138,7 +138,7 @@ XSFN inn bfn ps psb pa vdd vss mdac_bsw
 * 8/8 um gates to vcmi restore the common level: each amplification leaves the top plates up to
 * 200 mV away from vcmi, and 2/2 um gates (kilohms at the slow corners) still held part of it at
 * the next sampling instant, so the sampled charge remembered the previous period (10.9 mV of
-* residue error at ss_hot, 298 mV at ss_cold; 0.43 and 2.6 mV with 8/8 um; docs/design-notes.md).
+* residue error at ss_hot, 298 mV at ss_cold; 0.43 and 2.6 mV with 8/8 um).
 * Their charge injection is signal-independent: the nodes sit at vcmi whatever the input.
 XTP sump vcmi pse pseb vdd vss mdac_tg wn=8 wp=8
 XTN sumn vcmi pse pseb vdd vss mdac_tg wn=8 wp=8

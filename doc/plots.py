@@ -1,11 +1,11 @@
-"""Generator of the datasheet's plots (docs/*.png), from the output folder of a signoff run.
+"""Generator of the datasheet's plots (doc/*.png), from the output folder of a signoff run.
 
-    python3 docs/plots.py build/signoff/adc/spec
+    python3 doc/plots.py build/signoff/adc/spec
 
 reads conv/tt/conv_codes.csv (transistors and model, whole converter, typical), residue/tt*/
 residue.dat (first-stage residue, typical, the first run found) and model/ss_hot/words_25_1.txt
-(model words at 25 MS/s, slow-hot parameters), and writes docs/conv_codes.png,
-docs/residue.png and docs/model_spectrum.png. Each plot names its source in its title. A missing
+(model words at 25 MS/s, slow-hot parameters), and writes doc/conv_codes.png,
+doc/residue.png and doc/model_spectrum.png. Each plot names its source in its title. A missing
 input is an error: no plot is made from nothing.
 """
 import glob
@@ -25,7 +25,7 @@ from measure.codes import Record  # noqa: E402
 from measure.residue import levels_from_record  # noqa: E402
 from measure import spectrum  # noqa: E402
 
-DOCS = os.path.join(ROOT, "docs")
+DOCS = os.path.join(ROOT, "doc")
 
 
 def need(pattern):
@@ -56,7 +56,7 @@ def residue_plot(spec):
     src = need(os.path.join(spec, "residue", "tt*", "residue.dat"))
     rec = Record(src)
     vdd = 1.8
-    vin, vres, _ = levels_from_record(rec, vdd)
+    vin, vres, _, _ = levels_from_record(rec, vdd)
     x = np.linspace(-0.5, 0.5, 401)
     d = np.where(x > 0.125, 1, np.where(x > -0.125, 0, -1))
     fig, ax = plt.subplots(figsize=(6, 4))

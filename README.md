@@ -66,7 +66,7 @@ tt; loop crossover 98 to 172 MHz; bias current 8.1 to 12.9 uA over the corners a
 0.93 V. The model's noise is the sampling networks' kT/C only (76 to 91 uV rms); the OTA's noise
 is not in it yet, so its SNDR is near the ideal 49.96 dB and is not yet a noise figure. One
 transistor run of the whole converter takes 31 to 35 minutes a corner (sharing 8 cores with the
-other runs), against the architecture's 15-minute budget; docs/design-notes.md says what was
+other runs), against the architecture's 15-minute budget; doc/design-notes.md says what was
 done about it.
 
 ## The OTA's load
@@ -103,7 +103,7 @@ Two commands, from the project's root:
 
 Other targets: `make logic`, `make flow`, `make conv-hand CORNER=ss_cold` (the whole converter
 outside signoff, with the same kit files), and `make crossings` (outside CI: each block's shortest
-bench at the specification's crossing corners; writes docs/crossings.md, failures included).
+bench at the specification's crossing corners; writes doc/crossings.md, failures included).
 
 ## Tools the project needs
 
@@ -121,5 +121,5 @@ bench at the specification's crossing corners; writes docs/crossings.md, failure
 ip/ (SPICE, one block a file), benches/ (decks and bench commands), measure/ (codes, residue and
 spectrum, with tests in tests/), model/ (real-number SystemVerilog model and its characterization
 decks in model/char/), rtl/, flow/, signoff/ (configuration, the locked limits, pending),
-docs/ (datasheet, design notes, design review table, plots), tests/ (cases, faults), Makefile,
+doc/ (datasheet, design notes, design review table, plots), tests/ (cases, faults), Makefile,
 .ci/run.

@@ -51,12 +51,12 @@ not from run A, whose cmp_delay row runs the slow corners only.
 
 ## Plots
 
-Made by `python3 docs/plots.py build/signoff/adc/spec` from the session run's output (the
+Made by `python3 doc/plots.py build/signoff/adc/spec` from the session run's output (the
 generator is committed; the PNGs are its output).
 
-- docs/conv_codes.png: the whole converter's 100 codes against ideal and the model, tt.
-- docs/residue.png: the first stage's residue over the 28-level staircase, tt, mismatch sample 1.
-- docs/model_spectrum.png: the model's spectrum at 25 MS/s with slow-hot parameters.
+- doc/conv_codes.png: the whole converter's 100 codes against ideal and the model, tt.
+- doc/residue.png: the first stage's residue over the 28-level staircase, tt, mismatch sample 1.
+- doc/model_spectrum.png: the model's spectrum at 25 MS/s with slow-hot parameters.
 
 ## Changes from the reference design
 

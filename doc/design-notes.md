@@ -377,3 +377,122 @@ models (`.lib ... sky130.lib.spice <corner>`) and the kit standard cells include
   reference follows the ramp: half current at vdd = 1.26 V, and settle_us = 0 at every corner.
   With a 1 us ramp and an .op with no nodeset (as a converter run starts), the .op finds the
   running state, and the current settles 18 ns after the supply at ss_cold (by hand).
+
+## Simulation time
+
+The converter bench took 31 to 46 minutes a corner and a whole CI run about 350 core-minutes on
+the first cut, so a 2-core machine could not land it. Each entry gives what was slow, its cause
+and the change, with the run that measured it. "Direct" runs are signoff's composed deck run with
+ngspice in a scratch folder, the same deck before and after, on the same loaded machine.
+
+- **Repeated mirror units cost a device evaluation each.** The OTA drew its 320 uA tail as 32
+  single-finger 4/1 um instances and its bottom sources as 12 more; the bias block repeated its
+  beta-multiplier, follower and sink units. A transient's time goes almost wholly into device
+  evaluation (ngspice's rusage: 52 of 65 s in loading, 2 s in the matrix solve, residue deck),
+  so each unit costs as much as a device that does work. Cause: the first cut avoided m= after
+  multi-finger forms read 7% off their single-finger reference. Fix: one kit device with
+  `m=N mult=N` for each group. A direct check at tt gave the m=32 device exactly 32 times one
+  unit's current (442.18 uA both ways), while a single W = 128 um device read 8.6% more; mult
+  scales the kit's mismatch draw by the group's area, and each side of the OTA keeps its own
+  draw. The OTA went from 81 to 41 devices and the bias block from 40 to 22.
+- **The maximum time step held every run to 0.2 ns.** The converter and residue decks set a 0.2 ns
+  ceiling on the step. Between edges the truncation-error control takes longer steps on its own.
+  A 1 ns ceiling cut the Newton iterations of a 600 ns converter slice by 22% (25,977 to 20,291)
+  and of the residue deck by 23%. trtol = 15 (the converter sets it through xtrtol) cut the
+  residue deck's iterations by a further 26% and moved err_mv by 0.002 mV at tt (direct runs).
+  The simulator's device bypass was tried too and rejected: 15% faster, but err_mv moved from
+  0.30 to 0.54 mV.
+- **The clock generator in block benches.** The residue bench and the model's characterization
+  decks ran ip/clkgen.spice (213 devices, more than half a stage) to make their phases. Pulse
+  sources timed as its outputs at typical (0.5 ns early-phase lead, 0.4 ns gap, latch clocks
+  0.5 ns after their phase), 200 ps edges through 50 ohm, halved the residue run (3 min 38 s to
+  1 min 40 s, signoff sim at tt) and moved err_mv by 0.02 mV; the comparator benches already did
+  the same. The converter keeps the real clock generator.
+- **A whole-converter run spends minutes before its first time step.** ngspice's own timing of a
+  600 ns converter slice (direct run, machine loaded) gave 219 s of subcircuit and parameter
+  expansion and 55 s of parsing against 244 s of transient analysis. The kit's continuous models
+  are subcircuits with parameter expressions, expanded once for each of about 2,500 devices. Not
+  fixed: it is about an eighth of a whole run.
+- **What did not help.** The output bridges' 10 ps edges (500 ps gave the same iteration count),
+  looser abstol or vntol (more rejected steps), Gear integration (more steps). reltol = 2e-3 cut
+  iterations by 11% but was not taken, since it loosens every figure's convergence.
+- **Result.** The converter's transient at tt took 1735 s against 2490 s for the same run on the
+  previous netlist, both by hand on the same loaded machine (`python3 benches/conv.py --hand tt`).
+  95 of the 100 codes are equal. Samples 37, 51, 55, 82 and 87 differ by one code each (the worst
+  error stays 1 LSB), because the sampling instant that the measurement reads from p1e moved with
+  the time steps by up to 0.32 mV of input, and those samples sit where the converter's own
+  tracking lag already puts them next to a transition.
+
+## Common mode of the stage output
+
+- **The stage's output sat 80 mV above the references' mean at the end of amplification.** The
+  residue bench read the output common mode at 0.977 to 0.983 V at tt (cm_mv about 80) while
+  vctrl - vbn was only -12 mV, and ota_pm's operating-point check read 4.9 mV at tt and 9.5 mV at
+  ff_cold, ota_pm7's 13.4 mV at ff_cold (no pm_deg). By a charge balance over one period the
+  refresh capacitors left the control node about 9 fC short every period. Ideal switches in
+  place of either half of the CMFB's transmission gates changed nothing (cm_mv 85 and 90, direct
+  runs), so it was not their injection, and removing the output-reset switch changed nothing
+  either. Cause: Cr left the outputs on ps, after pa had fallen; in that gap the stage's own
+  switches open and kick the output common mode down by about 200 mV, and Cr carried that kicked
+  state into its refresh, so the loop set the kicked common mode, not the held one, to the
+  references' mean. Fix: Cr's output-side switches run on the early amplification phase (the
+  phase the next stage uses as its pse, which falls 0.5 ns before pa), a new OTA port pair cmc and
+  cmcb and a stage port pair pae and paeb. cm_mv is now 8.4 (tt), 8.5 (ss_hot), 6.5 (ss_cold),
+  10.7 (ff_cold), and err_mv fell to 0.05 mV at tt from 0.3 (signoff sim residue, no mismatch).
+  op_err_mv is 0.96, 0.40, 0.63, 1.96 (ota_pm) and 0.88, 0.35, 0.57, 1.85 (ota_pm7) at tt,
+  ss_hot, ss_cold, ff_cold, and ota_pm7 prints pm_deg at every corner: 74.7 deg worst, ff_cold
+  (signoff sim).
+- **A code line with only a capacitor broke ota_pm's common-mode loop.** With the link cell in
+  the OTA benches, the unused code lines were left as nodes that had a wire estimate and nothing
+  else. .op then ran its gmin stepping into a state in which the common-mode loop measured
+  -12 dB at DC and cm_pm_deg found no crossing. Fix: the benches tie those lines to vss; the
+  figures came back to the previous ones (cm_pm_deg 92.3 at tt).
+- **A bootstrapped differential short at the top plates spoiled bottom-plate sampling.** To cut
+  the sampling network's lag at ss_cold, the 16/16 um gate shorting the summing nodes was replaced
+  by a 16 um bootstrapped switch on pse: residue at ss_cold rose from 0.43 to 3.65 mV with a
+  14.8 mV offset (signoff sim, no mismatch). Its boosted gate is discharged through two series
+  devices and releases the summing nodes later than the plain gate did, so the top plates no
+  longer opened before the bottom plates. Withdrawn.
+
+## Residue bench
+
+- **Levels beside the nominal thresholds miss the late decisions of a mismatched comparator.** The
+  staircase had four levels 2 mV from +/-125 mV; under mismatch a comparator's own trip point sits
+  up to about 25 mV away, so those levels were decided quickly and the short settling time that a
+  late decision leaves the OTA was never exercised. Fix: the bench finds both comparators' own
+  trip points in the same run before the staircase. The control block pauses the transient at
+  25 ns into every period (stage 1 has decided and its switches are open), reads the stage's
+  code, and sets the next period's input: samples 1 to 12 bisect the two trip points, six steps
+  each over 125 +/- 24 mV, alternating between the comparators, and double as the start-up
+  periods. The counted levels are the 24 across the range and 2 mV either side of each trip point
+  found. At tt the run takes 1 min 40 s (signoff sim, loaded machine) and finds +123.9 and
+  -125.4 mV with no mismatch.
+- **Plain capacitors inside the stage would fail its LVS.** The stage carried 10 fF estimates on
+  its summing nodes and 5 fF on each DAC select until drawn; signoff's LVS fails on ideal elements,
+  and the drawn stage's extraction holds that wiring. They were taken out of ip/stage.spice; the
+  output and code-line estimates live in ip/link.spice, which the converter and every bench that
+  connects stages instantiate.
+
+## Drawn cells
+
+- **The first drawn comparator read a 39 mV threshold error from its extraction.** Its LVS
+  matched, but cmp_offset on the extracted cell gave -38.95 mV at tt (schematic -0.53 mV) and
+  cmp_delay found the trip point at 99.8 mV at ss_cold (signoff sim, signoff/core.toml). The
+  threshold capacitors' parasitics were small and balanced; the latch's were not: x1 carried
+  3.1 fF against 2.2 fF on x2, lat coupled 0.96 fF into o1 against 0.67 fF into o2. A StrongARM
+  whose nodes carry a few fF turns a 1 fF imbalance into tens of millivolts. Fix: the latch is
+  drawn once and mirrored about the cell's axis, the input pair is a cross-quad with dummies, and
+  every net that crosses the axis runs between two identical neighbours. Extracted threshold
+  error now +0.39 mV (tt), +1.93 (ss_hot), +11.3 (ss_cold), +0.19 (ff_cold); decision time 1.02 ns
+  (ss_hot) and 1.41 ns (ss_cold) against 0.58 and 0.68 ns on the schematic (signoff sim,
+  signoff/core.toml). The +11 mV at ss_cold is the threshold capacitors' bottom plates still
+  settling when lat rises 0.5 ns after pa in the comparator benches (1 ns later: -0.22 mV, a
+  scratch run); the clock generator gives 0.84 ns there (bench clkgen), so the benches are the
+  harsher case. Open: a wider C2 switch would remove it.
+- **The extracted OTA has five times the schematic's device instances.** The layout draws the
+  tail and the mirrors as the units they are (32, 3 and 3), and Magic extracts each unit, so the
+  extracted OTA holds 195 instances where the schematic holds 41 kit devices with m. The OTA's
+  figures move little (pm_deg 83.0 at tt and 79.6 at ff_cold, crossover 90 MHz at tt against
+  113 MHz; signoff sim ota_pm, signoff/core.toml), but a converter run on the extraction would take
+  about 1.7 times as long. Open: a merged extraction (parallel units as one device with m, the
+  capacitances kept) given to signoff as the cell's own extracted netlist.
