@@ -142,7 +142,9 @@ XSFN inn bfn ps psb pa vdd vss mdac_bsw
 * Their charge injection is signal-independent: the nodes sit at vcmi whatever the input.
 XTP sump vcmi pse pseb vdd vss mdac_tg wn=8 wp=8
 XTN sumn vcmi pse pseb vdd vss mdac_tg wn=8 wp=8
-XTD sump sumn pse pseb vdd vss mdac_tg wn=16 wp=16
+* differential short 48/48 um: at ss_cold a 16/16 um gate read about 1 kohm at vcmi and the held
+* sample lagged the input 0.52 ns (0.31 ns at tt); 48/48 um gives 0.40 ns there
+XTD sump sumn pse pseb vdd vss mdac_tg wn=48 wp=48
 
 * --- output reset while idle (ps): outp to outn ---
 * 2/2 um: about 1 kohm discharges 1.2 pF a side in a few ns out of 19 ns

@@ -540,7 +540,7 @@ BUS_TOP = -26.5
 # summing-node gates over the array: name, wn = wp, a, b, mirrored, left edge
 TOP_GATES = [
     ("XTP", 8,  "sump", "vcmi", True,  -14.63),
-    ("XTD", 16, "sump", "sumn", False, None),
+    ("XTD", 48, "sump", "sumn", False, None),
     ("XTN", 8,  "sumn", "vcmi", False, 9.0),
 ]
 TOP_GATE_BOTTOM = 22.2
