@@ -1,0 +1,157 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst  Findings of the design review and what shows each fix
+   ------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed twice by reading: once before any circuit (R1 to R11), and once after
+the first cut, when the first stage was to be drawn and the MDAC's signal-following switches
+were bootstrapped (S1 to S3 for the review's second round of cases, V1 to V5 for its findings).
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it with its latest result. Figures are transistor-level on the schematic unless
+the row says extracted or model. "Run A" is the whole `.ci/run` of the first cut; "CI" is the
+whole `.ci/run` on a clean clone of the commit that carries this table; a named `signoff sim` is
+a single bench run on the same netlist.
+
+The severity scale is: high, the converter misses a binding row or fails outright; medium, a
+row is met without margin or a check can pass a broken circuit; low, cost or time only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, latest result
+   * - R1
+     - Comparators latched before their threshold existed: vin = +0.3 V could give code 00 and a
+       1.1 V residue
+     - high
+     - C1 moves to the threshold on pa; the latch clock rises about 0.5 ns later
+     - cmp_offset (threshold near +Vref/4), residue and conv rows. Latch clocks 0.61, 0.81, 0.84,
+       0.48 ns after their phase at tt, ss_hot, ss_cold, ff_cold (make records, clkgen)
+   * - R2
+     - DAC selects from raw, stale latch states: a late decision connects the previous sample's
+       reference; state (1, 0) shorts refp to refn
+     - high
+     - Selects decoded from the held code, enabled by pa and both comparators' done
+     - Bench stage_r2 (make records): held at (1, 0) with vin = +0.3 V the residue reads 2 vin
+       (code 01) within 0.6 to 2.0 mV and takes 0.03 to 0.04 pC from refp a phase at the four
+       corners, where a short would draw about 15 pC
+   * - R3
+     - Threshold formula put parasitics in the ratio: 12 to 19 mV of systematic threshold error
+     - medium
+     - Bottom-plate charge redistribution with C1:C2 = 1:3 matched units; parasitics only attenuate
+     - cmp_offset without mismatch: schematic -0.53 mV at tt; extracted +0.39 mV at tt, +11.3 mV
+       at ss_cold (signoff sim, signoff/core.toml; the ss_cold case is in the design notes)
+   * - R4
+     - ota_pm's .ac had no defined operating point: PM and crossover of an amplifier in triode
+     - medium
+     - Bench-only 10 Mohm DC paths; no pm_deg unless the .op lies within 10 mV of the same
+       network's transient
+     - op_err_mv 0.96, 0.40, 0.63, 1.96 mV (ota_pm) and 0.88, 0.35, 0.57, 1.85 mV (ota_pm7) at tt,
+       ss_hot, ss_cold, ff_cold (signoff sim)
+   * - R5
+     - SNDR budget did not reach 46 dB once every error was counted
+     - medium
+     - Every non-quantization error at most 1.1 mV rms, itemized
+     - sndr_model row; 49.93 dB at ss_cold with its breakdown (signoff sim model). The OTA's noise
+       is not yet in the model (signoff/pending)
+   * - R6
+     - A0 at the swing ends short of the residue budget with a plain folded cascode
+     - medium
+     - Long-L sources and cascodes, low branch current; A0 printed at +/-0.25 V a side
+     - a0_min_db 66.9 dB at ss_hot, 70.8 to 72.4 elsewhere (signoff sim ota_pm); extracted 71.1 at tt
+   * - R7
+     - CI time counted half the converter runs
+     - low
+     - Agreement folded into the conv bench; converter start-up within 10 periods
+     - .ci/run prints its wall and CPU time; see V2
+   * - R8
+     - Transmission gates nearly off at mid-rail, ss_cold, 1.7 V: kilohms instead of about 90 ohm
+     - high
+     - Bootstrapped nfet_01v8_lvt switches where the channel follows the signal or sits at refp
+     - ron: 54, 76, 52, 40 ohm at 0.9 V and 55, 78, 54, 41 ohm worst over the swing at tt, ss_hot,
+       ss_cold, ff_cold (make records)
+   * - R9
+     - Start-up figure passed a reference that never starts
+     - medium
+     - settle_us printed only if the final current is within 5% of the .op current and the
+       start-up branch carries under 1% of it
+     - startup row at every corner; a copy with the injector disabled prints no figure (design
+       notes, bias block)
+   * - R10
+     - cmp_delay measured on an output that may not move
+     - medium
+     - Trip point found first, each polarity forced to the opposite state, no figure without a
+       crossing inside lat
+     - cmp_delay row; the planted 100x tail fault gives no figure and is caught; the 10x fault
+       still decides in about 1 ns and is a listed miss (signoff/pending)
+   * - R11
+     - 40 MS/s figure built from 25 MS/s numbers; one dclk edge cannot capture both code groups
+     - low
+     - 40 MS/s settling and decisions from benches at the 40 MS/s clock; odd and even codes on
+       opposite dclk edges
+     - sndr_model_40 (stretch) 49.93 dB at ss_cold (signoff sim model); logic bench at both rates
+   * - S1
+     - The first stage is never drawn as one core, so LVS of the blocks alone cannot see the joins
+       between them
+     - high
+     - layout/core.py draws ota, mdac, cmp and stage; signoff/core.toml checks DRC, LVS and
+       extraction
+     - ota, mdac and cmp: DRC clean, LVS match (signoff run signoff/core.toml); the stage cell
+       and its extraction in the converter are open (signoff/pending)
+   * - S2
+     - The residue bench never gave the OTA the short settling time of a late decision
+     - medium
+     - The bench finds both comparators' own trip points in each run and puts levels 2 mV either
+       side of each into the staircase
+     - residue: err_mv 0.05, 0.15, 0.39, 0.07 mV at tt, ss_hot, ss_cold, ff_cold without mismatch
+       (signoff sim), trip points found in every run
+   * - S3
+     - Stage 7's OTA had under half the benched load
+     - medium
+     - Nine 75 fF units a side on stage 7's output; bench ota_pm7 with stage 7's own load
+     - ota_pm_stage7 row: pm_deg 78.7, 87.1, 84.2, 74.7 deg at tt, ss_hot, ss_cold, ff_cold
+       (signoff sim)
+   * - V1
+     - Bootstrapped switch devices beyond the 1.8 V devices' 1.95 V operating range on their
+       edges
+     - high
+     - @V1FIX@
+     - @V1RUN@
+   * - V2
+     - The simulation-time budget could not close: a 2-core machine needed over 135 minutes
+     - medium
+     - Repeated mirror units as one kit device with m; 1 ns step ceiling and trtol 15; pulse
+       phases in place of the clock generator in block benches; records without rows moved to
+       make targets
+     - Converter transient 1735 s against 2490 s by hand on the same loaded machine, 95 of 100
+       codes equal (design notes); residue 1 min 40 s at tt against 3 min 36 s. @V2CI@
+   * - V3
+     - The inter-stage wire estimate was lost from benches that build stages directly
+     - medium
+     - ip/link.spice, instantiated by the converter and by residue, ota_pm, ota_pm7, stage_r2 and
+       the model's characterization
+     - The benches' netlists; ota_pm figures unchanged by the move (81.0 deg at tt)
+   * - V4
+     - Stage 7's stability not shown, and the operating-point check had no margin (13.4 mV at
+       ff_cold in ota_pm7)
+     - high
+     - Cr leaves the outputs on the early amplification phase, before the stage's switches kick
+       the output common mode (new OTA ports cmc, cmcb)
+     - op_err_mv at most 1.96 mV; stage output common mode within 6.5 to 10.7 mV of 0.9 V (cm_mv,
+       residue, signoff sim); ota_pm_stage7 met at every corner
+   * - V5
+     - The model's comparator offsets had no source at the slow corners
+     - medium
+     - The model bench measures the offset spread at its own corner under seeded mismatch
+     - Not built yet (signoff/pending: model_ota_noise and the model's offsets)

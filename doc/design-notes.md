@@ -447,6 +447,14 @@ ngspice in a scratch folder, the same deck before and after, on the same loaded 
   else. .op then ran its gmin stepping into a state in which the common-mode loop measured
   -12 dB at DC and cm_pm_deg found no crossing. Fix: the benches tie those lines to vss; the
   figures came back to the previous ones (cm_pm_deg 92.3 at tt).
+- **The held sample lagged the input by half a nanosecond at ss_cold.** With the early-phase CMFB
+  the converter read 1 LSB at tt (lag_ns 0.31) and 2 LSB at ss_cold (lag_ns 0.52), where the
+  16/16 um differential short between the summing nodes reads about 1 kohm at vcmi and sits in
+  the sampling network's differential path (signoff sim conv; lag_ns is the shift of the input
+  that fits the codes best, a diagnostic: the rows' instant stays the 50% fall of p1e). Fix: a
+  48/48 um short: lag_ns 0.40 and 1 LSB at ss_cold (signoff sim conv). Residue at ss_cold moved
+  from 0.43 to 0.58 mV on the previous OTA (more charge injection, common mode), inside the
+  budget. A bootstrapped short did not work (next entry).
 - **A bootstrapped differential short at the top plates spoiled bottom-plate sampling.** To cut
   the sampling network's lag at ss_cold, the 16/16 um gate shorting the summing nodes was replaced
   by a 16 um bootstrapped switch on pse: residue at ss_cold rose from 0.43 to 3.65 mV with a
