@@ -1,20 +1,7 @@
-"""conv (command bench): the whole converter on transistors with the cosimulated logic.
-
-Under signoff: composes benches/conv.sp with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR,
-compiles the logic for d_cosim, runs ngspice, and prints the figures read by measure/codes.py:
-    code_err_lsb   largest |code - ideal| over the 100 counted samples (ideal: architecture,
-                   Signals and levels; nothing fitted)
-    code11_count   stage codes of 11 seen where the logic captures them
-    power_mw       mean supply power over the counted samples
-    latency        the designed latency in periods at which the codes were read
-    code_dev_lsb   largest |model code - transistor code| over the same 100 samples: the blocks are
-                   characterized at the same corner (model/char), and the model (noise off) converts
-                   the input at each sampling instant, with its slope for the tracking lag
-By hand: `python3 benches/conv.py --hand CORNER` does the same in build/conv_hand/CORNER with the
-kit's .lib.
-Writes conv_codes.csv (sample, vin, ideal, code, error) beside the run. Exits non-zero when the
-simulation or a measurement fails.
-"""
+# ------------------------------------------------------------------------------
+# conv.py  Whole converter on transistors, with the model beside it
+# ------------------------------------------------------------------------------
+"""Whole converter on transistors with the cosimulated logic; conv_codes.csv beside the run."""
 import argparse
 import os
 import subprocess

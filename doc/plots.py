@@ -1,13 +1,7 @@
-"""Generator of the datasheet's plots (doc/*.png), from the output folder of a signoff run.
-
-    python3 doc/plots.py build/signoff/adc/spec
-
-reads conv/tt/conv_codes.csv (transistors and model, whole converter, typical), residue/tt*/
-residue.dat (first-stage residue, typical, the first run found) and model/ss_hot/words_25_1.txt
-(model words at 25 MS/s, slow-hot parameters), and writes doc/conv_codes.png,
-doc/residue.png and doc/model_spectrum.png. Each plot names its source in its title. A missing
-input is an error: no plot is made from nothing.
-"""
+# ------------------------------------------------------------------------------
+# plots.py  The datasheet's plots from a signoff run's output
+# ------------------------------------------------------------------------------
+"""usage: python3 doc/plots.py build/signoff/adc/spec"""
 import glob
 import os
 import sys

@@ -1,24 +1,6 @@
-"""Block characterization for the pipeline model (architecture, Benches: model).
-
-Runs the characterization decks of this folder at one corner, with signoff's header and netlist
-(or by hand with the kit's .lib), and derives every parameter of model/bilby_pipeline.sv:
-
-  g, h   stage gain and DAC step: least-squares fit of r = g v - h D Vref + offset over 24 input
-         levels of stage.sp, run with a long clock period (160 ns) so that the OTA settles fully
-  e      settling error: the fraction by which the residue at the converter's own period falls
-         short of the fully settled one, fitted over the same levels (r_short = (1 - e) r_long)
-  th_hi, th_lo, th8
-         comparator trip points (cmp.sp: 1 mV steps over +/-30 mV around the nominal threshold)
-  tau_lo, tau_mid, tau_hi
-         input tracking time constant at -Vref, 0, +Vref: (R_source + R_on(v)) into the sampling
-         array, R_on from ron.sp at each side's level, the mean of the two sides
-  n      kT/C of one side's sampling array, differential: sqrt(2 k T / (Cs + Cf)), capacitance read
-         from the netlist's MIM units; the OTA's own noise is not in it yet (stated as such)
-  vsat   the OTA's output swing limit, from the design (0.6 V differential), not simulated
-
-Every stage takes stage 1's parameters: the stages are one netlist with the same load (stage 7's
-dummy load makes its load a full stage's).
-"""
+# ------------------------------------------------------------------------------
+# char.py  Block characterization for the pipeline model
+# ------------------------------------------------------------------------------
 import math
 import os
 import re
@@ -136,6 +118,15 @@ def _cmp_trip(work, vdd):
     q = logic_levels(sample_at(rec.t, rec["q"], t_s[1:]), vdd, "q")
     return trip_point(vin, q)
 
+
+# ---- model parameters ------------------------------------------------------------
+# g, h      stage gain and DAC step, least squares over 24 levels at a 160 ns period
+# e         settling error, the converter's period against the long one
+# th_*      comparator trip points, 1 mV steps over +/-30 mV about the nominal threshold
+# tau_*     input tracking time constant at -Vref, 0 and +Vref
+# n         kT/C of one side's sampling array; the OTA's own noise is not in it yet
+# vsat      the OTA's output swing limit, 0.6 V differential, from the design
+# Every stage takes stage 1's figures: the stages are one netlist with the same load.
 
 def characterize(work, header, netlist, vdd, temp_c, tper=40e-9, jobs=3):
     """All model parameters at one corner and clock period; writes work/model.params."""
