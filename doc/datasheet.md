@@ -1,10 +1,12 @@
 # bilby-range datasheet
 
 8-bit, 25 MS/s pipeline ADC IP on SKY130 (1.8 V devices, MIM capacitors, sky130_fd_sc_hd cells).
-Status: first cut, schematic only. Every figure below names the run that made it and whether it
-comes from transistors (schematic) or from the model; nothing is drawn or extracted yet, so no
-figure is "extracted". Only a `signoff run` whose last line is SIGNOFF PASS is signed off; this
-version is not (signoff/pending lists what is unmet).
+Status: the converter is simulated on the schematic at the four corners; the first stage's OTA,
+MDAC and comparator are drawn, DRC and LVS clean, and their benches are judged on the extraction
+(doc/extracted.md); the stage that joins them is not drawn yet. Every figure below names the run
+that made it and whether it comes from the schematic, the extracted layout or the model. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off; this version is not
+(signoff/pending lists what is unmet).
 
 ## Interface
 
@@ -57,6 +59,7 @@ generator is committed; the PNGs are its output).
 - doc/conv_codes.png: the whole converter's 100 codes against ideal and the model, tt.
 - doc/residue.png: the first stage's residue over the 28-level staircase, tt, mismatch sample 1.
 - doc/model_spectrum.png: the model's spectrum at 25 MS/s with slow-hot parameters.
+- doc/layout_cells.png: the drawn OTA, MDAC and comparator (`python3 layout/plot.py`).
 
 ## Changes from the reference design
 
@@ -70,6 +73,7 @@ section "The reference design").
 | OTA sized against a guessed 1 pF load; the converter fell to 10 MS/s once real loads were connected [4.1, 5.3] | OTA sized and benched with an instance of the next stage (both sampling arrays, both comparators' threshold capacitors, its own CMFB capacitors, wire estimates) as its load; stage 7 carries a dummy load equal to a full stage's input | the failure that cost the reference design its speed; see README, "The OTA's load" |
 | Folded cascode, 400 uA, A0 82 dB [5] | folded cascode with an nfet_01v8_lvt input pair, 320 uA tail, A0 about 70 to 73 dB at the swing ends | sized to the residue budget at 8 bits, not to the reference's gain; lvt pair for headroom at 1.7 V |
 | SC common-mode feedback with its own reference; closed-loop gain 1.999 [4.3, 5.3] | SC-CMFB whose refresh capacitors sample refp on one side and refn on the other | the output common mode is set by (refp + refn) / 2 without a separate common-mode generator |
+| (no counterpart) | the CMFB's refresh capacitors leave the outputs on the early amplification phase, 0.5 ns before the stage's switches open | the switches' opening kicks the output common mode by about 200 mV; a refresh capacitor still connected then carried the kick into the loop, and the held common mode sat 80 mV high (doc/design-notes.md, Common mode of the stage output) |
 | Feedback capacitors 600 fF [4.3] | Cs = Cf = 300 fF a side, four 75 fF MIM units each, separate instances | kT/C at 8 bits allows it (90 uV rms against a 3.9 mV LSB), and it halves the OTA's load; units let each capacitor take its own mismatch draw |
 | Comparator: two-stage preamplifier, latch and RS latch, up to 12 ns [3.2, 4.2]; a slow comparator took the laid-out SNR from 48.9 to 33.5 dB [4.6] | StrongARM latch with an SR latch of kit cells, no preamplifier; decision at 2 mV overdrive in well under 1 ns at the slow corners | the decision is budgeted inside the amplification phase (3 ns of 19 ns); redundancy absorbs the offset |
 | Threshold from a capacitor ratio C1/(C1+C2) with parasitics in the ratio; 3.4 fF capacitors in the last stage [3.2] | bottom-plate charge redistribution: C1:C2 = 1:3 matched 25 fF units, C1 moved to the reference on the amplification phase, the latch fired 0.5 ns later | parasitics only attenuate, they do not move the threshold (design review R1, R3); the final comparator is the same cell with its thresholds tied |
@@ -80,6 +84,10 @@ section "The reference design").
 
 ## Known limits of this version
 
-See signoff/pending for the full list with reasons. In short: nothing is drawn (no extracted
-figure exists), the OTA's noise is not yet in the model, and the rows listed there as unmet are
-unmet at the corners named in README's table.
+signoff/pending lists each with its reason. In words: the stage cell that joins the drawn OTA,
+MDAC and comparators is not drawn, so the first stage's residue and the whole converter are still
+simulated on the schematic; a converter run takes about 29 minutes a corner, twice its budget,
+and a whole CI run is over 180 core-minutes; the bootstrapped switch's devices see more than
+1.95 V on their edges at the slow, cold, high-supply crossing until its new discharge path is in;
+the model's noise is kT/C only and its comparator thresholds are nominal; and a 10x slip of the
+comparator's latch tail is not caught by any row.
