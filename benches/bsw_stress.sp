@@ -20,9 +20,12 @@ Vgnd vss 0 0
 *---- input --------------------------------------------------------------------
 * Each sampling phase tracks 0.5 V and then 0.6 V differential (0.65/1.15 V, then 0.6/1.2 V a
 * side), so the input reaches both ends of its swing and the over-range, and each period
-* amplifies the over-range: -0.6 V in the first, +0.6 V in the second. Steps are made at mid-phase.
-Vsp sinp 0 pwl(0 0.65 10n 0.65 10.2n 0.60 25n 0.60 25.2n 1.15 50n 1.15 50.2n 1.20)
-Vsn sinn 0 pwl(0 1.15 10n 1.15 10.2n 1.20 25n 1.20 25.2n 0.65 50n 0.65 50.2n 0.60)
+* amplifies the over-range: -0.6 V in the first two periods (the first is not kept), +0.6 V in
+* the third.
+Vsp sinp 0 pwl(0 0.65 10n 0.65 10.2n 0.60 25n 0.60 25.2n 0.65 50n 0.65 50.2n 0.60
++ 65n 0.60 65.2n 1.15 90n 1.15 90.2n 1.20)
+Vsn sinn 0 pwl(0 1.15 10n 1.15 10.2n 1.20 25n 1.20 25.2n 1.15 50n 1.15 50.2n 1.20
++ 65n 1.20 65.2n 0.65 90n 0.65 90.2n 0.60)
 Rsp sinp vinp 100
 Rsn sinn vinn 100
 
@@ -80,7 +83,8 @@ XDLn7 o1n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn8 o1n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn9 o1n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
-* phase nets: wiring as in adc_core, and the switch gates of the other six stages
+* phase nets: wiring as in adc_core, and 600 fF for the other six stages' gates (the clock
+* generator is sized for 1 pF a net)
 CWP1   p1   vss 300f
 CWP1B  p1b  vss 300f
 CWP1E  p1e  vss 300f
@@ -104,16 +108,18 @@ CWL1   l1   vss 100f
 option klu
 save vinp vinn o1p o1n refp p1 p1b p2 p2b vdd vss xs1.sp xs1.spb xs1.sn xs1.snb
 save xs1.xmdac.bsp xs1.xmdac.bfp xs1.xmdac.bsn xs1.xmdac.bfn
-save xs1.xmdac.xssp.g xs1.xmdac.xssp.t xs1.xmdac.xssp.x xs1.xmdac.xssp.p xs1.xmdac.xssp.m
-save xs1.xmdac.xsfp.g xs1.xmdac.xsfp.t xs1.xmdac.xsfp.x xs1.xmdac.xsfp.p xs1.xmdac.xsfp.m
-save xs1.xmdac.xssn.g xs1.xmdac.xssn.t xs1.xmdac.xssn.x xs1.xmdac.xssn.p xs1.xmdac.xssn.m
-save xs1.xmdac.xsfn.g xs1.xmdac.xsfn.t xs1.xmdac.xsfn.x xs1.xmdac.xsfn.p xs1.xmdac.xsfn.m
-save xs1.xmdac.xfbp.g xs1.xmdac.xfbp.t xs1.xmdac.xfbp.x xs1.xmdac.xfbp.p xs1.xmdac.xfbp.m
-save xs1.xmdac.xfbn.g xs1.xmdac.xfbn.t xs1.xmdac.xfbn.x xs1.xmdac.xfbn.p xs1.xmdac.xfbn.m
-save xs1.xmdac.xdpp.g xs1.xmdac.xdpp.t xs1.xmdac.xdpp.x xs1.xmdac.xdpp.p xs1.xmdac.xdpp.m
-save xs1.xmdac.xdnn.g xs1.xmdac.xdnn.t xs1.xmdac.xdnn.x xs1.xmdac.xdnn.p xs1.xmdac.xdnn.m
-* the edges are tens of picoseconds long: 10 ps steps throughout
-tran 10p 83n 0 10p
+save xs1.xmdac.xssp.g xs1.xmdac.xssp.t xs1.xmdac.xssp.x xs1.xmdac.xssp.p xs1.xmdac.xssp.m xs1.xmdac.xssp.n
+save xs1.xmdac.xsfp.g xs1.xmdac.xsfp.t xs1.xmdac.xsfp.x xs1.xmdac.xsfp.p xs1.xmdac.xsfp.m xs1.xmdac.xsfp.n
+save xs1.xmdac.xssn.g xs1.xmdac.xssn.t xs1.xmdac.xssn.x xs1.xmdac.xssn.p xs1.xmdac.xssn.m xs1.xmdac.xssn.n
+save xs1.xmdac.xsfn.g xs1.xmdac.xsfn.t xs1.xmdac.xsfn.x xs1.xmdac.xsfn.p xs1.xmdac.xsfn.m xs1.xmdac.xsfn.n
+save xs1.xmdac.xfbp.g xs1.xmdac.xfbp.t xs1.xmdac.xfbp.x xs1.xmdac.xfbp.p xs1.xmdac.xfbp.m xs1.xmdac.xfbp.n
+save xs1.xmdac.xfbn.g xs1.xmdac.xfbn.t xs1.xmdac.xfbn.x xs1.xmdac.xfbn.p xs1.xmdac.xfbn.m xs1.xmdac.xfbn.n
+save xs1.xmdac.xdpp.g xs1.xmdac.xdpp.t xs1.xmdac.xdpp.x xs1.xmdac.xdpp.p xs1.xmdac.xdpp.m xs1.xmdac.xdpp.n
+save xs1.xmdac.xdnn.g xs1.xmdac.xdnn.t xs1.xmdac.xdnn.x xs1.xmdac.xdnn.p xs1.xmdac.xdnn.m xs1.xmdac.xdnn.n
+* The edges are tens of picoseconds long: 10 ps steps throughout. The first period, which starts
+* the switches from the operating point and brings every boost capacitor to its working charge,
+* is run but not kept, so the figures cover the second and third periods and the edges after them.
+tran 10p 123n 40n 10p
 
 * switch instances and the nets on their ports
 set switches = ( xssp           xsfp           xssn           xsfn           xfbp           xfbn           xdpp           xdnn           )
@@ -125,12 +131,12 @@ set panets   = ( p2             p2             p2             p2             p1 
 let nswitches = 8
 
 * terminals of each device in mdac_bsw
-set devices  = ( ms   mpt  mpg  mna  mnx  mpp  mnp1 mnp2 mng1 mng2 mnk  )
-set drains   = ( a    vdd  g    x    x    p    p    p    g    m    vdd  )
-set gates    = ( g    g    p    g    pa   ps   ps   g    vdd  psb  ps   )
-set sources  = ( b    t    t    a    vss  vdd  x    x    m    vss  m    )
-set bulks    = ( vss  t    t    vss  vss  vdd  vss  vss  vss  vss  vss  )
-let ndevices = 11
+set devices  = ( ms   mpt  mpg  mna  mnx  mpp  mnp1 mnp2 mng1 mng2 mng3 mnk  mpk  )
+set drains   = ( a    vdd  g    x    x    p    p    p    g    n    m    vdd  m    )
+set gates    = ( g    g    p    g    pa   m    m    g    t    vdd  psb  ps   psb  )
+set sources  = ( b    t    t    a    vss  vdd  x    x    n    m    vss  m    vdd  )
+set bulks    = ( vss  t    t    vss  vss  vdd  vss  vss  vss  vss  vss  vss  vdd  )
+let ndevices = 13
 
 * every pair is counted, so that a missing vector prints no figure
 let npairs = 0
@@ -153,6 +159,7 @@ while k <= nswitches
   let x = v(xs1.xmdac.{$sw}.x)
   let p = v(xs1.xmdac.{$sw}.p)
   let m = v(xs1.xmdac.{$sw}.m)
+  let n = v(xs1.xmdac.{$sw}.n)
   let swmax = 0
   set swworst = "none"
 
@@ -206,7 +213,7 @@ while k <= nswitches
     let vmax_v = swmax
     set worst = "{$sw}.$swworst"
   end
-  unlet a b ps psb pa g t x p m
+  unlet a b ps psb pa g t x p m n
   let k = k + 1
 end
 

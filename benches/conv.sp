@@ -57,6 +57,9 @@ set num_threads=1
 * xtrtol sets 15, as the residue bench, where it moved err_mv by 0.002 mV.
 set xtrtol=15
 option klu
+* 1 Tohm from every node to ground: the many floating top plates let the whole converter's first
+* operating point fail at ff_cold without it; a 100 fF node leaks 1 pA a volt, nothing in 5 us
+option rshunt=1e12
 save sinp sinn dclk xcore.p1e vsup#branch d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 * 117 periods: 10 of start-up, 100 counted, 6 of latency, 1 to read the last word
 tran 0.1n 4.68u 0 1n

@@ -40,61 +40,72 @@ XMP a cb b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} p
 * on-resistance hardly depends on the input level. The boost capacitor CB (top t, bottom x) is
 * charged to vdd from the supply while the stage amplifies (pa: x to vss, t to vdd through MPT);
 * on ps it is placed between the input and the gate, so the input only lifts its bottom plate.
-* Phases used: ps and psb (the switch's own), pa (x to vss only while pa, so that x is never
-* grounded while MNA still connects it to the input: ps and pa never overlap).
-* Turn-on (ps rises): MNK and MNG1 first pull g from vdd to about vdd - Vt, which turns MNA on and
-* MPT off before the capacitor gives its charge (without this head start x floats while CB charges
-* g and dips 0.3 to 0.4 V below vss); MNP1 pulls p to x, MPG connects t to g, MNA lifts x to v(a), and
-* MNP2 then holds p at x. Turn-off (ps falls): MPP pulls p to vdd (MPG off), MNG2 and MNG1 pull g
-* to vss (MS, MNA, MNP2 off; t falls back to vdd through MPT), well inside the 0.3 ns gap before pa.
-* Device voltages, steady state, with v(a) = vin in the signal range 0.6..1.2 V and V = the boosted
-* gate drive (about 0.9 vdd): every gate-source, gate-drain and drain-source voltage stays within
-* vdd (MNG1's drain-source, vin + V - m, would pass vdd only above about vin = 1.3 V);
-* what exceeds vdd is gate-to-substrate on MS, MNA, MNP2 (g up to vin + V, about 3.0 V at
-* ff_cold) and the drain junctions on g and t (MNG1, MPT/MPG n-well at t) reverse-biased to vin + V.
-* On the turn-off edge MNG1 carries the discharge of g with up to vdd + 0.3 V drain-source for
-* under 0.1 ns at vin = 1.2 V (ss_cold); MPP and MNP1 see up to vdd + 0.1 V gate-drain on the
-* turn-on edge while x dips about 0.1 V below vss (transients of bench ron's circuit).
-* pfet bodies: MPP at vdd; MPT and MPG at t, in their own n-well (t is their source whenever it is
-* above vdd). nfet bodies at vss.
+* x goes to vss only while pa, so that it is never grounded while MNA still connects it to the
+* input (ps and pa never overlap).
+* Node m follows ps: MNK and MPK hold it at vdd while ps is high, MNG3 at vss otherwise. It gates
+* the inverter MPP/MNP1 that drives MPG's gate p, and it is the foot of the stack MNG1, MNG2, MNG3
+* that pulls g down.
+* Turn-on (ps rises): m rises first and lifts g through MNG2 and MNG1 to about vdd - Vt, which
+* turns MNA on and MPT off. Only then does MNP1 pull p to x, so MPG connects t to g while MNA
+* already holds x at the input. MNP2 then holds p at x.
+* Turn-off (ps falls): MNG3 pulls m to vss. MNG1's gate is t, which MPG keeps at or above g, so
+* n falls with g and the drop from g to vss is shared by MNG1 and MNG2 (at most about 1.2 V each).
+* MPP pulls p to vdd once m is low, and t returns to vdd through MPT. MS is off about 0.2 ns after
+* ps starts to fall, inside the gap before pa.
+* Device voltages (bench bsw_stress, edges included): every gate-source, gate-drain and
+* drain-source voltage stays within vdd plus 20 mV, except on the devices that a phase drives
+* against a rail, which see that phase's overshoot: 34 mV from the clock generator, up to 56 mV
+* from the stage's DAC selects at 1.9 V, -20 C (MNK, MPK, MNG3 of the refp DAC switches).
+* Gate to substrate reaches vin + V on MS, MNA, MNP2 and t on MNG1 (about 3.06 V at 1.9 V), and
+* the drain junctions on g, t and n are reverse-biased to the same level.
+* pfet bodies: MPP and MPK at vdd; MPT and MPG at t, in their own n-well (t is their source
+* whenever it is above vdd). nfet bodies at vss.
 .subckt mdac_bsw a b ps psb pa vdd vss wms=16
 * MS wms um, L min. Sampling switches: 16 um, 55 ohm at tt and 78 ohm at ss_hot, 1.7 V (the worst
 * corner), flat within 5% over 0.65..1.15 V (bench ron); the same width as the gate it replaces, so
 * about the same charge injection, which bottom-plate sampling makes signal-independent anyway.
 * Feedback and refp DAC switches: 4 um (about 220 ohm, 66 ps with 300 fF): a 16 um switch there
 * dumped enough charge on the outputs each period to move the OTA's switched common-mode level
-* 10 to 15 mV away from its .op (ota_pm's operating-point check, tt and ff_cold). vgs = vgd = V.
-XMS a g b vss sky130_fd_pr__nfet_01v8_lvt W={wms} L=0.15 ad={0.29*wms} as={0.29*wms} pd={2*(wms+0.29)} ps={2*(wms+0.29)}
-* CB 4 x 75 fF, separate units: large against what g carries (MS gate, MNA, MNP2, MPT, junctions),
-* so the gate drive V is about 0.9 vdd (1.51 to 1.55 V at ss_cold, 1.7 V; bench ron's transient).
-XCB1 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
-XCB2 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
-XCB3 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
-XCB4 t x sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
-* MPT 2 um: recharges CB from vdd while g is low (with MNX: within 1 mV in about 4 ns of pa's 19 ns).
-*   on: vgs = -vdd; boosted: source t = vin + V, gate g = t, drain vdd: vsd = vin.
-XMPT vdd g t t sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MPG 2 um: connects t to g while ps; small so that g rises no faster than MNA can follow with x.
-*   boosted: vsg = t - p = V; off: t = vdd, g = 0, p = vdd: vsd = vdd.
-XMPG g p t t sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MNA 4 um lvt: lifts x to the input while g is high. vgs = V, vds = 0.
-XMNA x g a vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MNX 2 um: x to vss during pa only. vds <= vin (x floats near vss in the gaps).
-XMNX x pa vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MPP 1 um: p to vdd while ps is low (keeps MPG off). vsd = vdd - vin while ps is high.
-XMPP p ps vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNP1 1 um: pulls p to x when ps rises (starts the boost). vgs <= vdd, vds <= vdd.
-XMNP1 p ps x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNP2 1 um: holds p at x while g is high, so MPG sees vsg = V, not vin + V. vgs = V.
-XMNP2 p g x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNG1 4 um, gate at vdd: shields m from g (m <= vdd - Vt while g is boosted: vds = vin + V - m,
-* about 1.5 V at vin = 1.15 V, above vdd only for vin above about 1.3 V; vgd = vin + V - vdd < vin);
-* wider than MNG2 so that g follows m down closely on the turn-off edge.
-XMNG1 g vdd m vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MNG2 2 um: pulls g to vss through MNG1 while psb is high (g near vss about 0.2 ns after ps falls).
-XMNG2 m psb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MNK 2 um: head start of g from vdd through MNG1 while ps is high. vds = vdd - m <= vdd.
-XMNK vdd ps m vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 to 15 mV away from its .op (ota_pm's operating-point check, tt and ff_cold).
+XMS   a    g    b    vss sky130_fd_pr__nfet_01v8_lvt W={wms} L=0.15 ad={0.29*wms} as={0.29*wms} pd={2*(wms+0.29)} ps={2*(wms+0.29)}
+
+*---- boost capacitor ----------------------------------------------------------
+* 4 x 75 fF, separate units: large against what g carries, so V is about 0.9 vdd
+XCB1  t    x    sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XCB2  t    x    sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XCB3  t    x    sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XCB4  t    x    sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+
+*---- recharge and boost -------------------------------------------------------
+* recharges CB within 1 mV in about 4 ns of pa's 19 ns
+XMPT  vdd  g    t    t   sky130_fd_pr__pfet_01v8     W=2     L=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* 4 um: g within 10% of its boost 0.55 ns after ps rises at ss_cold (0.7 ns with 2 um)
+XMPG  g    p    t    t   sky130_fd_pr__pfet_01v8     W=4     L=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* lifts x to the input while g is high
+XMNA  x    g    a    vss sky130_fd_pr__nfet_01v8_lvt W=4     L=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMNX  x    pa   vss  vss sky130_fd_pr__nfet_01v8     W=2     L=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+*---- MPG's gate ---------------------------------------------------------------
+* Gated by m, not ps, so that p falls only after the head start: when p followed ps, MPG
+* connected t to g before MNA conducted and x dipped 0.1 V below vss. Weak pull-up, strong
+* pull-down.
+XMPP  p    m    vdd  vdd sky130_fd_pr__pfet_01v8     W=0.5   L=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMNP1 p    m    x    vss sky130_fd_pr__nfet_01v8     W=2     L=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* holds p at x while g is high, so MPG sees V, not vin + V
+XMNP2 p    g    x    vss sky130_fd_pr__nfet_01v8     W=1     L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+*---- discharge stack and head start --------------------------------------------
+* MNG1 is gated by t, not vdd: with a vdd gate its source stayed below vdd - Vt, so it held
+* vin + V - vdd + Vt while g was boosted and took vdd + 0.36 V on the turn-off edge (ss_cold)
+XMNG1 g    t    n    vss sky130_fd_pr__nfet_01v8     W=6     L=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMNG2 n    vdd  m    vss sky130_fd_pr__nfet_01v8     W=6     L=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* g near vss about 0.2 ns after ps starts to fall
+XMNG3 m    psb  vss  vss sky130_fd_pr__nfet_01v8     W=6     L=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* 10 um also slows the DAC select's edge, so its inverter kicks the complement less past the rails
+XMNK  vdd  ps   m    vss sky130_fd_pr__nfet_01v8     W=10    L=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58
+* MPK holds m at vdd, so n and m take no charge from g while ps is high (without it V fell by
+* 0.1 V); 2 um keeps psb's kick into m small when psb rises
+XMPK  m    psb  vdd  vdd sky130_fd_pr__pfet_01v8     W=2     L=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 .ends mdac_bsw
 
 .subckt mdac inp inn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab sp spb sn snb sz szb vdd vss

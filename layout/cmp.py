@@ -110,6 +110,12 @@ R_TRACK     = 14.165
 Q_TRACK     = 14.75
 QB_TRACK    = 13.4
 
+# port exits: in and th under the frame's foot, done past the right tap cell
+IN_EXIT     = 0.45
+TH_EXIT     = -0.3
+DONE_RUN    = 13.785
+DONE_X      = 4.6
+
 
 class Placed:
     """A device on one side; col(i) counts its columns from the outer end."""
@@ -557,10 +563,14 @@ def draw_kit_row(cell):
     vline(cell, b_in.x, QB_TRACK, b_in.y)
     ports["qb"] = hline(cell, QB_TRACK, b_in.x, output.x, "met2")
 
-    # done on the or2's output column
+    # done: the q track covers the or2's output, so it leaves on a thin met1
+    # run between the qb and s tracks and rises on met2 past the inverter
     out = db.DPoint(cells["done"].outline.left + 0.28, Q_TRACK)
     contact(out)
-    ports["done"] = db.DBox(out.x - 0.1, out.y - 0.1, out.x + 0.1, out.y + 0.1)
+    vline(cell, out.x, DONE_RUN - 0.07, out.y)
+    hline(cell, DONE_RUN, out.x, DONE_X, "met1", 0.14)
+    via1(cell, DONE_X, DONE_RUN)
+    ports["done"] = vline(cell, DONE_X, DONE_RUN, TOP_BAR + 0.24, "met2")
     return ports, taps, pin("i1", "A")
 
 
@@ -580,6 +590,27 @@ def draw_inputs(cell, o_x, pin):
     via1(cell, pin.x, pin.y)
 
 
+# ---- port exits ----------------------------------------------------------------
+
+def draw_exits(cell, ends):
+    """in and th from their columns to the side edges on met2, below the frame;
+    returns {port: pin shape}."""
+    pins = {}
+    for side, name in SIDES:
+        edge = side * RING_X
+        column = ends[side]["in"]
+        via1(cell, column, IN_EXIT)
+        hline(cell, IN_EXIT, column, edge, "met2")
+        pins["in" + name] = db.DBox(edge - 0.1, IN_EXIT - 0.1, edge + 0.1, IN_EXIT + 0.1)
+
+        column = ends[side]["th"]
+        via1(cell, column, IN_EXIT)
+        vline(cell, column, IN_EXIT, TH_EXIT, "met2")
+        hline(cell, TH_EXIT, column, edge, "met2")
+        pins["th" + name] = db.DBox(edge - 0.1, TH_EXIT - 0.1, edge + 0.1, TH_EXIT + 0.1)
+    return pins
+
+
 # ---- cell ----------------------------------------------------------------------
 
 def draw(layout):
@@ -589,6 +620,7 @@ def draw(layout):
     ends = {side: route_switches(cell, draw_switches(cell, side, rails)) for side, _ in SIDES}
     units, dummies = draw_capacitors(cell)
     route_capacitors(cell, units, dummies, ends)
+    exits = draw_exits(cell, ends)
     side = draw_latch(cell)
     ports, taps, o_pin = draw_kit_row(cell)
     both_sides(cell, lambda half: draw_inputs(half, side["o_x"], o_pin))
@@ -601,16 +633,14 @@ def draw(layout):
     prims.close_gaps(cell)
 
     # ports
-    for side_sign, name in SIDES:
-        for net in ("in", "th"):
-            x = ends[side_sign][net]
-            prims.label(cell, "met1", db.DBox(x - 0.1, MIDDLE - 0.1, x + 0.1, MIDDLE + 0.1), net + name)
+    for name, shape in exits.items():
+        prims.label(cell, "met2", shape, name)
     for rail, shape in rails.items():
         prims.label(cell, "met2", db.DBox(shape.left, shape.bottom, shape.left + 0.26, shape.top), rail)
     lat = side["lat"]
     prims.label(cell, "met1", db.DBox(lat.x - 0.1, lat.y + 0.3, lat.x + 0.1, lat.y + 0.5), "lat")
     for name, shape in ports.items():
-        prims.label(cell, "met1" if name == "done" else "met2", shape, name)
+        prims.label(cell, "met2", shape, name)
     prims.label(cell, "met1", db.DBox(-0.15, RING_TOP - 0.25, 0.15, RING_TOP - 0.05), "vdd")
     prims.label(cell, "met1", db.DBox(-0.15, RING_BOTTOM + 0.05, 0.15, RING_BOTTOM + 0.25), "vss")
     return cell

@@ -12,10 +12,11 @@ import cmp
 import mdac
 import ota
 import prims
+import stage
 
 # ---- cell modules --------------------------------------------------------------
 # Each module draws one cell: draw(layout) returns its top cell, named as the module.
-MODULES = [ota, mdac, cmp]
+MODULES = [ota, mdac, cmp, stage]
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

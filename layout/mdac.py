@@ -3,8 +3,6 @@
 # mdac.py  MDAC layout: capacitor array, bootstrapped switches, gates
 # ------------------------------------------------------------------------------
 
-import os
-import sys
 
 import klayout.db as db
 
@@ -199,12 +197,16 @@ TAP_GAP = 0.45
 
 
 class Device:
-    """One row of a device table, with its fingers of at most 4 um."""
+    """One row of a device table, with its fingers of at most finger_max um."""
 
-    def __init__(self, name, model, width, drain, gate, source, body):
+    def __init__(self, name, model, width, drain, gate, source, body, finger_max=FINGER_MAX):
         self.name, self.model = name, model
         self.drain, self.gate, self.source, self.body = drain, gate, source, body
-        self.fingers = max(1, int(-(-width // FINGER_MAX)))
+        self.fingers = max(1, int(-(-width // finger_max)))
+
+        # more fingers where the finger width would fall off the 5 nm grid
+        while abs(prims.snap(width / self.fingers) * self.fingers - width) > 1e-6:
+            self.fingers += 1
         self.w = width / self.fingers
         self.length = prims.mos_length(L, self.fingers)
         self.nmos = prims.MODELS[model]["type"] == "n"
@@ -222,6 +224,7 @@ class Block:
 
     def __init__(self, cell, ports, width, height):
         self.cell, self.ports, self.width, self.height = cell, ports, width, height
+        self.implant = None
 
 
 def via1(cell, x, y, direction="h"):
@@ -243,20 +246,32 @@ def hline(cell, y, x0, x1, name="met1", width=0.26):
 
 BSW_DEVICES = [
     ("MS",   "nfet_01v8_lvt", "wms", "a",   "g",   "b",   "vss"),
+    ("MPT",  "pfet_01v8",     2,     "vdd", "g",   "t",   "t"),
+    ("MPG",  "pfet_01v8",     4,     "g",   "p",   "t",   "t"),
     ("MNA",  "nfet_01v8_lvt", 4,     "x",   "g",   "a",   "vss"),
     ("MNX",  "nfet_01v8",     2,     "x",   "pa",  "vss", "vss"),
-    ("MNP1", "nfet_01v8",     1,     "p",   "ps",  "x",   "vss"),
+    ("MPP",  "pfet_01v8",     0.5,   "p",   "m",   "vdd", "vdd"),
+    ("MNP1", "nfet_01v8",     2,     "p",   "m",   "x",   "vss"),
     ("MNP2", "nfet_01v8",     1,     "p",   "g",   "x",   "vss"),
-    ("MNG1", "nfet_01v8",     4,     "g",   "vdd", "m",   "vss"),
-    ("MNG2", "nfet_01v8",     2,     "m",   "psb", "vss", "vss"),
-    ("MNK",  "nfet_01v8",     2,     "vdd", "ps",  "m",   "vss"),
-    ("MPT",  "pfet_01v8",     2,     "vdd", "g",   "t",   "t"),
-    ("MPG",  "pfet_01v8",     2,     "g",   "p",   "t",   "t"),
-    ("MPP",  "pfet_01v8",     1,     "p",   "ps",  "vdd", "vdd"),
+    ("MNG1", "nfet_01v8",     6,     "g",   "t",   "n",   "vss"),
+    ("MNG2", "nfet_01v8",     6,     "n",   "vdd", "m",   "vss"),
+    ("MNG3", "nfet_01v8",     6,     "m",   "psb", "vss", "vss"),
+    ("MNK",  "nfet_01v8",     10,    "vdd", "ps",  "m",   "vss"),
+    ("MPK",  "pfet_01v8",     2,     "m",   "psb", "vdd", "vdd"),
 ]
+
+# nfets drawn right of the wells in a p-ring of their own, as the lower row has
+# no room left; their source and drain nets already run in the wells' region
+BSW_UPPER = ("MNK",)
 
 # boost capacitor: top net, bottom net, 75 fF units on one plate
 BSW_BOOST = ("t", "x", 4)
+
+# Gate tracks, bottom to top. Lower gate lines rise to them and upper ones come
+# down, so two lines of different nets that share an x keep a track between
+# their ends: MNP2 (g) under MPP (m), MNP1 (m) under the vdd well's tie, MNG1
+# (t) under MPK (psb), MNG3 (psb) under MNK (ps).
+GATE_TRACKS = ["g", "t", "m", "psb", "vdd", "ps", "pa", "p"]
 
 BSW_LEFT = ("a", "ps", "psb", "pa", "vdd")
 BSW_RIGHT = ("b",)
@@ -264,6 +279,15 @@ EDGE = 1.0
 BOOST_GAP = 0.84
 BOOST_PLATE = 2 * UNIT + BOOST_GAP + 2 * PLATE
 CELL_PITCH = BOOST_PLATE + prims.MIM_PLATE_SPACE
+
+# upper row fingers: the pfets' region is no taller than its tracks
+UPPER_FINGER_MAX = 2.5
+
+# p-tap to a ring's n-tap: nwell overhang 0.18, p-tap to nwell 0.13
+WELL_TO_TAP = 0.31
+
+# centre distance at which two gate lines and their via pads stand clear
+LINE_CLEAR = 0.46
 
 
 class Tracks:
@@ -293,53 +317,59 @@ def first_seen(nets):
     return result
 
 
+def check_lines(lines):
+    """Vertical met1 lines (x, bottom, top, net) of different nets must not meet."""
+    for i, (x, low, high, net) in enumerate(lines):
+        for other_x, other_low, other_high, other in lines[i + 1:]:
+            if net == other or abs(x - other_x) >= LINE_CLEAR:
+                continue
+            assert low >= other_high + 0.14 or other_low >= high + 0.14, \
+                f"the gate lines of {net} and {other} meet at x = {x:.2f}"
+
+
 def draw_bsw(layout, wms):
     """Bootstrapped switch of switch width wms. nfets in a p-ring, each pfet
     well in its own n-ring above it, the boost capacitor over both. Every net
-    has a met2 track in each region it reaches; a met1 jumper at the left joins
-    a net's tracks."""
+    has a met2 track in each region it reaches. A met1 jumper at the left joins
+    the tracks of a net that leaves the nfets' region; a well's ring side comes
+    down to its net's gate track."""
     cell = layout.create_cell(f"mdac_bsw_w{int(wms)}")
-    devices = [Device(name, model, wms if width == "wms" else width, d, g, s, b)
-               for name, model, width, d, g, s, b in BSW_DEVICES]
-    nmos = [d for d in devices if d.nmos]
+    devices = []
+    for name, model, width, d, g, s, b in BSW_DEVICES:
+        lower = prims.MODELS[model]["type"] == "n" and name not in BSW_UPPER
+        devices.append(Device(name, model, wms if width == "wms" else width, d, g, s, b,
+                              FINGER_MAX if lower else UPPER_FINGER_MAX))
+    nmos = [d for d in devices if d.nmos and d.name not in BSW_UPPER]
     pmos = [d for d in devices if not d.nmos]
+    upper = [d for d in devices if d.name in BSW_UPPER]
     wells = {}
     for device in pmos:
         wells.setdefault(device.body, []).append(device)
 
-    # regions, bottom to top: nfet sources and drains, nfet gates, pfet gates, pfet sources and drains
+    # regions, bottom to top: nfet sources and drains, gates, upper row sources and drains
     n_bottom = RING + TAP_GAP
     n_top = n_bottom + max(d.w for d in nmos)
     n_tracks = Tracks(n_bottom + 0.4, first_seen(n for d in nmos for n in d.nets()))
     assert n_tracks.top() + 0.13 <= n_top - 0.235, "the nfet tracks do not fit beside the widest nfet"
-    lower = Tracks(n_top + 0.88, first_seen(d.gate for d in nmos))
-    upper = Tracks(lower.top() + TRACK, first_seen(d.gate for d in pmos))
-    ring_top = upper.top() + 0.33
-    well_bottom = ring_top + RING + 0.31
+    assert sorted(GATE_TRACKS) == sorted(set(d.gate for d in devices)), "GATE_TRACKS misses a gate net"
+    gates = Tracks(n_top + 0.88, GATE_TRACKS)
+    ring_top = gates.top() + 0.33
+    well_bottom = ring_top + RING + WELL_TO_TAP
     p_bottom = well_bottom + RING + 0.75
-    p_tracks = Tracks(p_bottom + 0.35, first_seen(n for d in pmos for n in d.nets()))
-    well_top = max(p_bottom + max(d.w for d in pmos), p_tracks.top() + 0.3) + 0.3 + RING
-    regions = [n_tracks, lower, upper, p_tracks]
+    p_tracks = Tracks(p_bottom + 0.35, first_seen(n for d in pmos + upper for n in d.nets()))
+    well_top = max(p_bottom + max(d.w for d in pmos + upper), p_tracks.top() + 0.3) + 0.3 + RING
+    regions = [n_tracks, gates, p_tracks]
 
-    # jumper slots, one for each net in more than one region
-    jumped = sorted(net for net in set().union(*(r.y for r in regions)) if sum(net in r.y for r in regions) > 1)
+    # jumper slots, one for each net that leaves the nfets' region
+    jumped = sorted(net for net in n_tracks.y if net in gates.y or net in p_tracks.y)
     slots = {net: RING + 0.4 + i * TRACK for i, net in enumerate(jumped)}
     slots_right = max(slots.values(), default=RING)
-
-    # nfets top-aligned, so that every gate pad sits on one line
-    x = slots_right + 0.13 + DEVICE_GAP
-    for i, device in enumerate(nmos):
-        if i:
-            lvt = prims.MODELS[nmos[i - 1].model]["lvt"] != prims.MODELS[device.model]["lvt"]
-            x += IMPLANT_GAP if lvt else DEVICE_GAP
-        device.mos = prims.mosfet(cell, device.model, device.w, L, x=x, y=n_top - device.w, nf=device.fingers,
-                                  gate="top")
-        x += device.length
-    ring_right = x + TAP_GAP + RING
-    prims.guard_ring(cell, "p", 0, 0, ring_right, ring_top + RING, metal_sides=("bottom", "right", "left"))
+    for net in set(gates.y) & set(p_tracks.y) - set(jumped):
+        assert net in wells, f"{net} needs a jumper from the gates to the upper row"
 
     # pfets bottom-aligned, a ring for each well
     ring_x = slots_right + 0.33
+    wells_right = ring_x
     rings = {}
     for body, group in wells.items():
         x = ring_x + RING + TAP_GAP
@@ -352,8 +382,37 @@ def draw_bsw(layout, wms):
         right = x + TAP_GAP + RING
         rings[body] = prims.guard_ring(cell, "n", ring_x, well_bottom, right, well_top,
                                        metal_sides=("right", "top", "left"))
+        wells_right = right
         ring_x = right + 2 * prims.NWELL_OVER_NTAP + 1.4
-    width = max(ring_right, ring_x - 2 * prims.NWELL_OVER_NTAP - 1.4)
+
+    # upper nfets right of the wells
+    upper_left = wells_right + WELL_TO_TAP
+    x = upper_left + RING + TAP_GAP
+    for i, device in enumerate(upper):
+        if i:
+            x += DEVICE_GAP
+        device.mos = prims.mosfet(cell, device.model, device.w, L, x=x, y=p_bottom, nf=device.fingers,
+                                  gate="bottom")
+        x += device.length
+    upper_right = x + TAP_GAP + RING if upper else 0
+
+    # nfets top-aligned, so that every gate pad sits on one line, and right-aligned,
+    # so that only MS moves with wms and the gate lines keep their places
+    gaps = [IMPLANT_GAP if prims.MODELS[a.model]["lvt"] != prims.MODELS[b.model]["lvt"] else DEVICE_GAP
+            for a, b in zip(nmos, nmos[1:])]
+    row = sum(d.length for d in nmos) + sum(gaps)
+    width = max(slots_right + 0.13 + DEVICE_GAP + row + TAP_GAP + RING, wells_right, upper_right)
+    x = width - TAP_GAP - RING - row
+    for device, gap in zip(nmos, gaps + [0]):
+        device.mos = prims.mosfet(cell, device.model, device.w, L, x=x, y=n_top - device.w, nf=device.fingers,
+                                  gate="top")
+        x += device.length + gap
+
+    # p-rings, the upper one joined to the lower one up its right side
+    prims.guard_ring(cell, "p", 0, 0, width, ring_top + RING, metal_sides=("bottom", "right", "left"))
+    if upper:
+        prims.guard_ring(cell, "p", upper_left, well_bottom, width, well_top, metal_sides=("right", "top", "left"))
+        prims.box(cell, "met1", width - RING, ring_top, width, well_bottom + RING)
 
     # sources and drains to their tracks; vss straight down to the ring
     for device in nmos:
@@ -366,7 +425,7 @@ def draw_bsw(layout, wms):
             prims.box(cell, "met1", column.left, min(column.bottom, y - 0.16), column.right, column.top)
             via1(cell, column.center().x, y)
             n_tracks.reach(net, column.center().x)
-    for device in pmos:
+    for device in pmos + upper:
         for i, net in enumerate(device.nets()):
             column = device.mos.columns[i]
             y = p_tracks.y[net]
@@ -374,14 +433,23 @@ def draw_bsw(layout, wms):
             via1(cell, column.center().x, y)
             p_tracks.reach(net, column.center().x)
 
-    # gates to their tracks
-    for group, tracks, up in ((nmos, lower, True), (pmos, upper, False)):
+    # gates to their tracks: the lower row's lines rise, the upper row's come down
+    lines = []
+    landed = {}
+    for group, up in ((nmos, True), (pmos + upper, False)):
         for device in group:
             pad = device.mos.gates[0]
-            x, y = pad.center().x, tracks.y[device.gate]
-            vline(cell, x, pad.bottom if up else pad.top, y + (0.16 if up else -0.16))
-            via1(cell, x, y)
-            tracks.reach(device.gate, x)
+            x, y = pad.center().x, gates.y[device.gate]
+            line = vline(cell, x, pad.bottom if up else pad.top, y + (0.16 if up else -0.16))
+            near = [other for other in landed.get(device.gate, []) if abs(other - x) < LINE_CLEAR]
+            if near:
+                # one via for two lines of a net this close, as two would break the via spacing
+                hline(cell, y, x, near[0])
+            else:
+                via1(cell, x, y)
+                landed.setdefault(device.gate, []).append(x)
+            gates.reach(device.gate, x)
+            lines.append((x, line.bottom, line.top, device.gate))
 
     # jumpers
     for net, x in slots.items():
@@ -392,11 +460,18 @@ def draw_bsw(layout, wms):
                 via1(cell, x, region.y[net])
                 region.reach(net, x)
 
-    # wells tied through their rings' left sides
+    # wells tied through their rings' left sides, which come down to the gate tracks
     for body, ring in rings.items():
         x = ring.sides[3].center().x
         via1(cell, x, p_tracks.y[body])
         p_tracks.reach(body, x)
+        if body in gates.y:
+            y = gates.y[body]
+            line = vline(cell, x, y - 0.16, well_bottom + RING, "met1", RING)
+            via1(cell, x, y)
+            gates.reach(body, x)
+            lines.append((x, line.bottom, line.top, body))
+    check_lines(lines)
 
     # boost capacitor; its top plate comes down to met2 left of the bottom plate
     top_net, bottom_net, count = BSW_BOOST
@@ -430,7 +505,10 @@ def draw_bsw(layout, wms):
     for region in regions:
         region.draw(cell)
     prims.close_gaps(cell)
-    return Block(cell, ports, width, well_top)
+    block = Block(cell, ports, width, well_top)
+    if upper:
+        block.implant = (upper_left - prims.IMPLANT_OVER_DIFF, width + prims.IMPLANT_OVER_DIFF)
+    return block
 
 
 # ---- transmission gate ---------------------------------------------------------
@@ -618,8 +696,16 @@ def draw_column(cell, switches, side, plate_ends):
     for i, (name, wms, a, b, clocks) in enumerate(COLUMN):
         block = switches[wms]
         x0 = COLUMN_X if side < 0 else -COLUMN_X - block.width
-        port = place(cell, block, x0, COLUMN_BOTTOM + (len(COLUMN) - 1 - i) * CELL_PITCH, mirror=side > 0)
+        y0 = COLUMN_BOTTOM + (len(COLUMN) - 1 - i) * CELL_PITCH
+        port = place(cell, block, x0, y0, mirror=side > 0)
         assert COLUMN_X + block.width < B_JOIN - 0.3, "the switch reaches into the channel"
+
+        # one psdm up to the switch above, whose ring is closer than the psdm spacing
+        if i and block.implant is not None:
+            left, right = block.implant
+            if side > 0:
+                left, right = block.width - right, block.width - left
+            prims.box(cell, "psdm", x0 + left, y0 + block.height - RING, x0 + right, y0 + CELL_PITCH + RING)
 
         # clocks and supply out to the rails
         for name, net in list(zip(("ps", "psb", "pa"), clocks)) + [("vdd", "vdd"), ("vss", "vss")]:
@@ -754,21 +840,3 @@ def draw(layout):
     lines.draw(cell, labelled)
     sums.draw(cell, labelled)
     return cell
-
-
-def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    folder = os.path.join(root, "build", "layout")
-    os.makedirs(folder, exist_ok=True)
-    layout = prims.new_layout()
-    top = draw(layout)
-    options = db.SaveLayoutOptions()
-    options.select_cell(top.cell_index())
-    path = os.path.join(folder, top.name + ".gds")
-    layout.write(path, options)
-    print(f"wrote {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -2,7 +2,6 @@
 # ota.py  Folded-cascode OTA layout with switched-capacitor CMFB
 # ------------------------------------------------------------------------------
 
-import os
 
 import prims as p
 
@@ -582,12 +581,3 @@ def draw(layout):
     draw_ports(cell, rings, ports)
     p.close_gaps(cell)
     return cell
-
-
-if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    folder = os.path.join(root, "build", "layout")
-    os.makedirs(folder, exist_ok=True)
-    layout = p.new_layout()
-    draw(layout)
-    layout.write(os.path.join(folder, NAME + ".gds"))
