@@ -15,9 +15,9 @@ the first cut, when the first stage was to be drawn and the MDAC's signal-follow
 were bootstrapped (S1 to S3 for the review's second round of cases, V1 to V5 for its findings).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with its latest result. Figures are transistor-level on the schematic unless
-the row says extracted or model. "Run A" is the whole `.ci/run` of the first cut; "CI" is the
-whole `.ci/run` on a clean clone of the commit that carries this table; a named `signoff sim` is
-a single bench run on the same netlist.
+the row says extracted or model. "Run A" is the whole `.ci/run` of the first cut; "run C" is
+the whole `.ci/run` on a clean clone in this round (2026-12-23); a named `signoff sim` is a single
+bench run of the same day on the netlist described.
 
 The severity scale is: high, the converter misses a binding row or fails outright; medium, a
 row is met without margin or a check can pass a broken circuit; low, cost or time only.
@@ -107,8 +107,10 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - high
      - layout/core.py draws ota, mdac, cmp and stage; signoff/core.toml checks DRC, LVS and
        extraction
-     - ota, mdac and cmp: DRC clean, LVS match (signoff run signoff/core.toml); the stage cell
-       and its extraction in the converter are open (signoff/pending)
+     - ota, mdac, cmp and stage: DRC clean, LVS match (signoff run signoff/core.toml); the
+       extracted stage's residue 0.32, 1.01, 1.78, 0.40 mV at tt, ss_hot, ss_cold, ff_cold (row
+       core_residue, signoff sim); the converter on the extraction is open (signoff/pending:
+       extracted_converter)
    * - S2
      - The residue bench never gave the OTA the short settling time of a late decision
      - medium
@@ -126,8 +128,12 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - Bootstrapped switch devices beyond the 1.8 V devices' 1.95 V operating range on their
        edges
      - high
-     - @V1FIX@
-     - @V1RUN@
+     - MNG1 gated by t above MNG2 (gate vdd) and MNG3 (psb), so the discharge of g is shared
+       by two devices; the head-start node m held at vdd by MPK; MPG's gate switched from m, so
+       MPG connects only after the head start and x no longer dips below vss
+     - bsw_stress row: vmax_v 1.85, 1.75, 1.76, 1.95 V at tt, ss_hot, ss_cold, ff_cold, none
+       over 1.95 V (signoff sim); at the crossing ss, 1.9 V, -20 C 1.956 V for 0.08 ns on a refp
+       DAC switch, from the DAC selects' overshoot: a listed miss (signoff/pending)
    * - V2
      - The simulation-time budget could not close: a 2-core machine needed over 135 minutes
      - medium
@@ -135,7 +141,8 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
        phases in place of the clock generator in block benches; records without rows moved to
        make targets
      - Converter transient 1735 s against 2490 s by hand on the same loaded machine, 95 of 100
-       codes equal (design notes); residue 1 min 40 s at tt against 3 min 36 s. @V2CI@
+       codes equal (design notes); residue 1 min 40 s at tt against 3 min 36 s. The whole clean-clone run C took 2451 s wall and 218.8
+       core-minutes on 8 cores: over the 180 core-minute budget (signoff/pending: ci_time)
    * - V3
      - The inter-stage wire estimate was lost from benches that build stages directly
      - medium

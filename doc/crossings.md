@@ -6,29 +6,29 @@ cold at 1.9 V; fast and hot at 1.7 V; slow devices with low R and C; fast device
 R and C), no mismatch. Lines are signoff's own output, failures
 included.
 
-## ota_pm (63 s, exit 0)
+## ota_pm (64 s, exit 0)
 
 ```
-ota_pm x_ss_cold_hi: ugf_hz=1.0755e+08, ph_ugf=-98.956, cm_ugf_hz=2.0526e+07, cm_ph=-87.829, ocm_tr=0.9061, ctl_tr=0.76624, op_err_mv=4.9283, ugf_mhz=107.55, a0_db=73.662, a0_min_db=72.933, cm_pm_deg=92.171, pm_deg=81.044
-ota_pm x_ff_hot_lo: ugf_hz=1.058e+08, ph_ugf=-99.962, cm_ugf_hz=1.7937e+07, cm_ph=-87.817, ocm_tr=0.89512, ctl_tr=0.6794, op_err_mv=2.1874, ugf_mhz=105.8, a0_db=70.067, a0_min_db=67.361, cm_pm_deg=92.183, pm_deg=80.038
-ota_pm x_ss_rclow: ugf_hz=1.2395e+08, ph_ugf=-91.403, cm_ugf_hz=1.9473e+07, cm_ph=-86.427, ocm_tr=0.90571, ctl_tr=0.74518, op_err_mv=3.9664, ugf_mhz=123.95, a0_db=71.608, a0_min_db=69.547, cm_pm_deg=93.573, pm_deg=88.597
-ota_pm x_ff_rchigh: ugf_hz=1.0376e+08, ph_ugf=-100.24, cm_ugf_hz=1.8674e+07, cm_ph=-89.235, ocm_tr=0.89574, ctl_tr=0.70253, op_err_mv=3.2541, ugf_mhz=103.76, a0_db=72.519, a0_min_db=71.747, cm_pm_deg=90.764, pm_deg=79.765
-row ota_pm, met on the schematic: 79.7647 deg (at least 60) at x_ff_rchigh; 4 values from 79.765 to 88.597
+ota_pm x_ss_cold_hi: ugf_hz=1.067e+08, ph_ugf=-98.902, cm_ugf_hz=2.0373e+07, cm_ph=-87.87, ocm_tr=0.90639, ctl_tr=0.7663, op_err_mv=5.2233, ugf_mhz=106.7, a0_db=73.662, a0_min_db=72.933, cm_pm_deg=92.13, pm_deg=81.098
+ota_pm x_ff_hot_lo: ugf_hz=1.0488e+08, ph_ugf=-99.893, cm_ugf_hz=1.7782e+07, cm_ph=-87.868, ocm_tr=0.89486, ctl_tr=0.67928, op_err_mv=1.9568, ugf_mhz=104.88, a0_db=70.067, a0_min_db=67.362, cm_pm_deg=92.132, pm_deg=80.106
+ota_pm x_ss_rclow: ugf_hz=1.2261e+08, ph_ugf=-91.386, cm_ugf_hz=1.932e+07, cm_ph=-86.501, ocm_tr=0.90562, ctl_tr=0.74505, op_err_mv=3.8715, ugf_mhz=122.61, a0_db=71.608, a0_min_db=69.547, cm_pm_deg=93.499, pm_deg=88.614
+ota_pm x_ff_rchigh: ugf_hz=1.03e+08, ph_ugf=-100.17, cm_ugf_hz=1.8547e+07, cm_ph=-89.26, ocm_tr=0.89584, ctl_tr=0.70258, op_err_mv=3.3534, ugf_mhz=103, a0_db=72.519, a0_min_db=71.747, cm_pm_deg=90.74, pm_deg=79.829
+row ota_pm, met on the schematic: 79.8289 deg (at least 60) at x_ff_rchigh; 4 values from 79.829 to 88.614
 Not a sign-off. Schematic of mdac, ota, cmp; runs in build/crossings/ota_pm/spec
 ```
 
-## ota_pm7 (15 s, exit 0)
+## ota_pm7 (16 s, exit 0)
 
 ```
-ota_pm7 x_ss_cold_hi: ugf_hz=1.184e+08, ph_ugf=-100.7, cm_ugf_hz=2.2413e+07, cm_ph=-88.104, ocm_tr=0.90605, ctl_tr=0.76618, op_err_mv=4.8822, ugf_mhz=118.4, a0_db=73.662, a0_min_db=72.933, cm_pm_deg=91.896, pm_deg=79.304
-ota_pm7 x_ff_hot_lo: ugf_hz=1.1712e+08, ph_ugf=-101.87, cm_ugf_hz=1.9733e+07, cm_ph=-88.056, ocm_tr=0.89501, ctl_tr=0.67933, op_err_mv=2.0755, ugf_mhz=117.12, a0_db=70.066, a0_min_db=67.36, cm_pm_deg=91.944, pm_deg=78.132
-ota_pm7 x_ss_rclow: ugf_hz=1.41e+08, ph_ugf=-95.167, cm_ugf_hz=2.1563e+07, cm_ph=-87.871, ocm_tr=0.90572, ctl_tr=0.74514, op_err_mv=3.9753, ugf_mhz=141, a0_db=71.608, a0_min_db=69.547, cm_pm_deg=92.129, pm_deg=84.833
-ota_pm7 x_ff_rchigh: ugf_hz=1.1314e+08, ph_ugf=-101.79, cm_ugf_hz=2.0261e+07, cm_ph=-89.501, ocm_tr=0.89564, ctl_tr=0.70243, op_err_mv=3.1526, ugf_mhz=113.14, a0_db=72.519, a0_min_db=71.747, cm_pm_deg=90.499, pm_deg=78.209
-row ota_pm_stage7, met on the schematic: 78.1319 deg (at least 60) at x_ff_hot_lo; 4 values from 78.132 to 84.833
+ota_pm7 x_ss_cold_hi: ugf_hz=1.1805e+08, ph_ugf=-100.67, cm_ugf_hz=2.2353e+07, cm_ph=-88.117, ocm_tr=0.90635, ctl_tr=0.76624, op_err_mv=5.1803, ugf_mhz=118.05, a0_db=73.662, a0_min_db=72.933, cm_pm_deg=91.883, pm_deg=79.331
+ota_pm7 x_ff_hot_lo: ugf_hz=1.1674e+08, ph_ugf=-101.83, cm_ugf_hz=1.9676e+07, cm_ph=-88.074, ocm_tr=0.89479, ctl_tr=0.6792, op_err_mv=1.8553, ugf_mhz=116.74, a0_db=70.067, a0_min_db=67.361, cm_pm_deg=91.926, pm_deg=78.166
+ota_pm7 x_ss_rclow: ugf_hz=1.4043e+08, ph_ugf=-95.133, cm_ugf_hz=2.1497e+07, cm_ph=-87.889, ocm_tr=0.90561, ctl_tr=0.74503, op_err_mv=3.8652, ugf_mhz=140.43, a0_db=71.608, a0_min_db=69.547, cm_pm_deg=92.111, pm_deg=84.867
+ota_pm7 x_ff_rchigh: ugf_hz=1.1283e+08, ph_ugf=-101.76, cm_ugf_hz=2.0208e+07, cm_ph=-89.508, ocm_tr=0.89573, ctl_tr=0.70246, op_err_mv=3.2393, ugf_mhz=112.83, a0_db=72.519, a0_min_db=71.747, cm_pm_deg=90.492, pm_deg=78.238
+row ota_pm_stage7, met on the schematic: 78.1659 deg (at least 60) at x_ff_hot_lo; 4 values from 78.166 to 84.867
 Not a sign-off. Schematic of mdac, ota, cmp; runs in build/crossings/ota_pm7/spec
 ```
 
-## cmp_delay (19 s, exit 0)
+## cmp_delay (18 s, exit 0)
 
 ```
 cmp_delay x_ss_cold_hi: vqend=4.3867e-07..1.9, vdh=1.9, trip_mv=122.56, vh=1.9, tlat2=6.07e-08, tlat4=1.407e-07, qpre2=1.8689e-07, qpre4=1.9, tq_up=6.119e-08, tq_dn=1.4102e-07, isup=-1.2359e-06, power_uw=2.3482, t_up_ns=0.48983, t_dn_ns=0.324, t_decide_ns=0.48983
@@ -39,7 +39,7 @@ row cmp_delay, met on the schematic: 0.61322 ns (at most 3) at x_ss_rclow; 4 val
 Not a sign-off. Schematic of cmp, sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__and4_2, sky130_fd_sc_hd__and2_1; runs in build/crossings/cmp_delay/spec
 ```
 
-## cmp_offset (13 s, exit 0)
+## cmp_offset (14 s, exit 0)
 
 ```
 cmp_offset x_ss_cold_hi: vqend=-3.8638e-07..1.9, vdh=1.9, trip_mv=122.56, thr_err_mv=-2.4438
@@ -60,7 +60,7 @@ row startup, met on the schematic: 0 us (at most 5) at x_ss_cold_hi; 4 values fr
 Not a sign-off. Schematic of bias; runs in build/crossings/startup/spec
 ```
 
-## clkgen (10 s, exit 0)
+## clkgen (9 s, exit 0)
 
 ```
 clkgen x_ss_cold_hi: t1r=4.6808e-08, t1bf=4.6771e-08, t1er=4.6808e-08, t1ebf=4.6771e-08, t2f=4.6197e-08, t2br=4.6194e-08, t2ef=4.5605e-08, t2ebr=4.5602e-08, tl2r=4.7441e-08, t1f=6.6281e-08, t1br=6.6278e-08, t1ef=6.5691e-08, t1ebr=6.5688e-08, t2r=6.6893e-08, t2bf=6.6854e-08, t2er=6.6893e-08, t2ebf=6.6854e-08, tl1r=6.7527e-08, t2f3=8.6197e-08, gap12_ns=0.57381, gap21_ns=0.57388, gap_min_ns=0.57381, lead1_ns=0.58673, lead2_ns=0.58918, lead_min_ns=0.58673, l1_dly_ns=0.63346, l2_dly_ns=0.6329, skew1_ns=0.037473, skew2_ns=0.038579, skew_max_ns=0.038579 and 27 more
@@ -70,34 +70,34 @@ clkgen x_ff_rchigh: t1r=4.6394e-08, t1bf=4.6381e-08, t1er=4.6394e-08, t1ebf=4.63
 Not a sign-off. Schematic of clkgen; runs in build/crossings/clkgen/spec
 ```
 
-## ron (4 s, exit 0)
+## ron (5 s, exit 0)
 
 ```
-ron x_ss_cold_hi: ron_mid_ohm=46.821, ron_max_ohm=47.711
-ron x_ff_hot_lo: ron_mid_ohm=65.112, ron_max_ohm=66.988
-ron x_ss_rclow: ron_mid_ohm=65.425, ron_max_ohm=67.428
-ron x_ff_rchigh: ron_mid_ohm=45.826, ron_max_ohm=46.67
+ron x_ss_cold_hi: ron_mid_ohm=46.647, ron_max_ohm=47.626
+ron x_ff_hot_lo: ron_mid_ohm=64.477, ron_max_ohm=66.518
+ron x_ss_rclow: ron_mid_ohm=65.317, ron_max_ohm=67.646
+ron x_ff_rchigh: ron_mid_ohm=45.441, ron_max_ohm=46.339
 Not a sign-off. Configured netlists; runs in build/crossings/ron/spec
 ```
 
-## residue (112 s, exit 0)
+## residue (108 s, exit 0)
 
 ```
-residue x_ss_cold_hi: trip_hi_mv=112.62, trip_lo_mv=-125.38, err_mv=0.2168, offset_mv=0.0072, worst_vin_mv=-479.17, cm_mv=7.45
-residue x_ff_hot_lo: trip_hi_mv=126.12, trip_lo_mv=-124.62, err_mv=0.5769, offset_mv=0.0023, worst_vin_mv=-479.17, cm_mv=6.83
-residue x_ss_rclow: trip_hi_mv=124.62, trip_lo_mv=-125.38, err_mv=0.2552, offset_mv=0.0008, worst_vin_mv=479.17, cm_mv=5.78
-residue x_ff_rchigh: trip_hi_mv=111.12, trip_lo_mv=-143.38, err_mv=0.3041, offset_mv=0.0023, worst_vin_mv=-479.17, cm_mv=11.74
+residue x_ss_cold_hi: trip_hi_mv=122.38, trip_lo_mv=-122.38, err_mv=0.2243, offset_mv=0.0044, worst_vin_mv=479.17, cm_mv=8.21
+residue x_ff_hot_lo: trip_hi_mv=125.38, trip_lo_mv=-124.62, err_mv=0.5604, offset_mv=0.0005, worst_vin_mv=-479.17, cm_mv=6.61
+residue x_ss_rclow: trip_hi_mv=125.38, trip_lo_mv=-125.38, err_mv=0.2999, offset_mv=0.0025, worst_vin_mv=-479.17, cm_mv=5.32
+residue x_ff_rchigh: trip_hi_mv=124.62, trip_lo_mv=-125.38, err_mv=0.3677, offset_mv=0.0046, worst_vin_mv=479.17, cm_mv=10.22
 Not a sign-off. Schematic of bias, mdac, ota, cmp, sky130_fd_sc_hd__and2_1 and 5 more; runs in build/crossings/residue/spec
 ```
 
-## bsw_stress (59 s, exit 1)
+## bsw_stress (76 s, exit 1)
 
 ```
-bsw_stress x_ss_cold_hi: vmax_v=2.0908, t_over_ns=0.54, vgb_max_v=3.0652
-bsw_stress x_ff_hot_lo: vmax_v=1.9348, t_over_ns=0, vgb_max_v=2.7172
-bsw_stress x_ss_rclow: vmax_v=2.025, t_over_ns=0.07, vgb_max_v=2.8347
-bsw_stress x_ff_rchigh: vmax_v=1.9671, t_over_ns=0.16, vgb_max_v=3.0543
-row bsw_stress, missed on the schematic: 2.09076 V (at most 1.95) at x_ss_cold_hi; 4 values from 1.9348 to 2.0908, 3 outside
+bsw_stress x_ss_cold_hi: vmax_v=1.9559, t_over_ns=0.08, vgb_max_v=3.0635
+bsw_stress x_ff_hot_lo: vmax_v=1.7462, t_over_ns=0, vgb_max_v=2.6971
+bsw_stress x_ss_rclow: vmax_v=1.7553, t_over_ns=0, vgb_max_v=2.8269
+bsw_stress x_ff_rchigh: vmax_v=1.9469, t_over_ns=0, vgb_max_v=3.0549
+row bsw_stress, missed on the schematic: 1.95588 V (at most 1.95) at x_ss_cold_hi; 4 values from 1.7462 to 1.9559, 1 outside
 Not a sign-off. Schematic of clkgen, bias, mdac, ota, cmp and 6 more; runs in build/crossings/bsw_stress/spec
 ```
 

@@ -504,3 +504,67 @@ ngspice in a scratch folder, the same deck before and after, on the same loaded 
   113 MHz; signoff sim ota_pm, signoff/core.toml), but a converter run on the extraction would take
   about 1.7 times as long. Open: a merged extraction (parallel units as one device with m, the
   capacitances kept) given to signoff as the cell's own extracted netlist.
+
+## Bootstrapped switch device voltages
+
+Failures met while bringing every device of mdac_bsw inside the 1.8 V devices' 1.95 V range of
+|Vgs|, |Vgd| and |Vds|, edges included. Runs named "signoff" are `signoff sim signoff/adc.toml
+bsw_stress --corner X` (the crossing with `--corner ss_cold --at vdd=1.9`); "by hand" runs are
+the bench, or one switch of each use clocked as in bench ron, run with ngspice on the kit files
+of benches/deck.py's hand header. The bench's worst device voltage, before and after, is given
+in the table below (signoff; before on a copy of the checkout with the previous mdac_bsw).
+
+| Condition | vmax_v before | worst device before | vmax_v after | worst device after |
+|---|---|---|---|---|
+| tt | 2.004 | xfbp.mng1 vds | 1.850 | xdnn.mnk vgd |
+| ss_hot | 2.021 | xdnn.mng1 vds | 1.754 | xdnn.mnk vgd |
+| ss_cold | 2.063 | xfbp.mng1 vds | 1.761 | xdnn.mpk vgs |
+| ff_cold | 1.976 | xsfn.mpp vds | 1.948 | xdpp.mnk vgd |
+| ss_cold, 1.9 V | 2.090 | xfbp.mng1 vds | 1.956 | xdnn.mpk vgs |
+
+- **MNG1 took vdd + 0.36 V on the turn-off edge.** Its gate sat at vdd, so its source m could not
+  rise above vdd - Vt while g was boosted to vin + V, up to 3.05 V at 1.9 V: 1.6 to 1.8 V across it
+  before the edge. On the edge MNG2 pulled m to vss in about 40 ps while g, which carries t and CB
+  through MPG, had not yet moved (2.063 V at ss_cold, 2.090 V at 1.9 V; signoff). A second
+  vdd-gated device in series cannot help, since its source too stays below vdd - Vt. Fix: the
+  discharge stack is MNG1 gated by t, MNG2 gated by vdd, MNG3 on psb. MPG keeps t at or above g,
+  so the middle node n stays within about 1.2 V of g on the way down and each device carries at
+  most about 1.2 V (by hand, ss_cold, 1.9 V). MNG1 and MNG2 now read 1.92 V at most at 1.9 V (by
+  hand, ss_cold and ff_cold).
+- **x dipped 0.1 V below vss on the turn-on edge.** MPP and MNP1 saw vdd plus the dip (2.018 V at
+  1.9 V; signoff). Cause: p followed ps, so MPG connected t to g while g was still near vss, before
+  MNA conducted, and CB pulled its floating bottom plate down. Gating MNP1 alone by the head-start
+  node m let p float up with t to 2.2 V (by hand). Fix: MPP and MNP1 are both gated by m, which
+  rises with the head start, so p falls only once MNA holds x at the input.
+- **Without a full-vdd head-start node the boost lost 0.1 V.** With m held only by MNK at
+  vdd - Vt, g gave charge to n and m while boosted: V fell from 1.72 to 1.62 V at vin = 1.2 V,
+  ss_cold, 1.9 V, and took 2 to 4 ns to settle (by hand, switch alone). Fix: MPK holds m at vdd
+  while ps is high.
+- **psb kicked m above vdd on the turn-off edge.** With a 4 um MPK, m rose 56 mV above vdd in the
+  refp DAC switches at tt and MNG3 read 1.968 V at 1.9 V (by hand). Cause: psb's edge couples
+  through MPK's and MNG3's gates before MNG3 conducts, fastest on the DAC selects. Fix: MPK 2 um
+  and MNK 10 um, whose falling gate couples m the other way.
+- **The ordered turn-on was slower.** With MPG at 2 um, g reached 90% of its boost 0.70 ns after
+  ps at ss_cold against 0.52 ns before (by hand, switch alone). Fix: MPG 4 um, MNP1 2 um and MPP
+  0.5 um: 0.53 ns. Residue and the loop figures hardly moved (err_mv 0.322 at tt and 0.689 at
+  ss_cold against 0.321 and 0.658, `signoff sim signoff/adc.toml residue --samples 0`; pm_deg
+  80.8 and 77.1 at tt and ff_cold against 80.8 and 77.0, signoff sim ota_pm). ron_max_ohm is
+  55.07 at tt and 53.96 at ss_cold against 55.26 and 53.80 (signoff sim ron).
+- **20 ps steps missed the turn-off peak.** The first bench read MNG1 at 1.947 V with a 20 ps
+  maximum step, 1.995 V with 10 ps and 1.997 V with 5 ps (by hand, tt, previous circuit). Fix:
+  10 ps steps throughout the transient.
+- **The stage's common mode took ten periods to settle in the bench.** The OTA's common-mode
+  control node and its capacitors start wherever the operating point leaves them, and the
+  outputs' common mode reached 0.85 V only after six periods. Fix in the bench: a switch closed in
+  the operating point alone ties that node to the level its loop settles to, so the outputs start
+  at 0.90 V. The switches that are closed at t = 0 start unboosted, so the first period is run but
+  not kept.
+- **Open: the DAC selects overshoot the rails.** The refp DAC switches' MNK, MPK and MNG3 are
+  gated by sp or sn and their complements, which the encoder's and4_2 and inv_2 drive up to 52
+  and 56 mV beyond the rails at 1.9 V, -20 C: 1.956 V at that crossing and 1.948 V at ff_cold
+  (signoff), where every other device stays within the clock phases' own 34 mV. A 5 fF wire load
+  on each of sp, sn, spb and snb brings it to 1.942 V (by hand, ss_cold, 1.9 V). The remedy lies
+  in the stage's select drivers or their wiring, outside this switch.
+- **Open: more load on the phase nets.** The switch now puts 10 um of gate on ps (MNK) and 8 um
+  on psb (MNG3, MPK) against 4 and 2 um before: about 130 um more of each on every phase net of
+  the converter, roughly 0.2 pF, not yet seen by a converter run.

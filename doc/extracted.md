@@ -2,12 +2,12 @@
 
 ## 1. Figures
 
-The OTA, the MDAC and the comparator are drawn (layout/core.py) and extracted by signoff with
-capacitance only. The table compares each block's main figure on the schematic and on the
+The OTA, the MDAC, the comparator and the stage that joins them are drawn (layout/core.py) and
+extracted by signoff with capacitance only. The table compares each block's main figure on the schematic and on the
 extraction at the four corners, without mismatch. Schematic figures are `signoff sim
 signoff/adc.toml BENCH` runs, extracted ones `signoff sim signoff/core.toml BENCH` or the
-`signoff run signoff/core.toml` of the same netlist, all of 2026-12-23. The stage is not drawn
-yet, so the converter's code error and the first stage's residue exist on the schematic only.
+`signoff run signoff/core.toml` of the same netlist, all of 2026-12-23. The converter itself is
+still simulated on the schematic (signoff/pending: extracted_converter).
 
 | Figure | View | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -22,11 +22,14 @@ yet, so the converter's code error and the first stage's residue exist on the sc
 | Comparator threshold error, cmp_offset, no mismatch (mV) | schematic | -0.53 | +1.15 | -0.26 | -1.01 |
 | | extracted | +0.39 | +1.93 | +11.33 | +0.19 |
 | First-stage residue error, residue, no mismatch (mV) | schematic | 0.05 | 0.15 | 0.39 | 0.07 |
-| | extracted | not drawn | | | |
-| Converter code error, conv (LSB) | schematic | 1 | | 1 | |
-| | extracted | not drawn | | | |
+| | extracted stage | 0.32 | 1.01 | 1.78 | 0.40 |
+| Converter code error, conv (LSB) | schematic | 1 | 1 | 1 | |
+| | extracted | not run | | | |
 
-The extracted loop crosses lower because the drawn wiring adds to the summing nodes and the
+The extracted residue is larger than the schematic's at the slow corners. The drawn stage
+carries 2.6 pF of wiring, and at ss_cold its comparators trip at +145.6 and -146.4 mV, so one of
+the 24 even levels (-145.8 mV) lies 0.6 mV from a trip point: the decision there is the slowest
+of the run and leaves the OTA the least time, and that level is the worst one. The extracted loop crosses lower because the drawn wiring adds to the summing nodes and the
 outputs, so its phase margin rises at three corners. The comparator decides more slowly because
 its mirror-symmetric latch carries about 5 fF on each integration node, against 2 to 3 fF before.
 At ss_cold the extracted threshold sits 11 mV high: the threshold capacitors' bottom plates are
@@ -41,7 +44,9 @@ from pex) from the same run.
 | Cell | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|
 | ota | 63.2 x 50.8 | 3208.5 | 571.6 |
-| mdac | 88.4 x 64.9 | 5742.0 | 1160.5 |
-| cmp | 21.3 x 20.2 | 430.2 | 153.4 |
+| mdac | 88.4 x 65.4 | 5786.2 | 1286.3 |
+| cmp | 21.3 x 20.2 | 430.2 | 157.2 |
+| stage | 111.2 x 159.6 | 17743.6 | 2570.4 |
 
-doc/layout_cells.png shows the three cells (`python3 layout/plot.py` after `make layout`).
+doc/layout_cells.png shows the three leaf cells and doc/layout_stage.png the stage
+(`python3 layout/plot.py` after `make layout`).
