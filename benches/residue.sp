@@ -98,15 +98,17 @@ option klu trtol=15
 save vdd sinp sinn o1p o1n p1e p2e s1c1 s1c0
 
 *---- sample plan --------------------------------------------------------------
-* Sample 0 warms up. Samples 1 to 12 bisect the two comparators' own trip points, +Vref/4 on odd
-* samples and -Vref/4 on even ones, six steps each over 48 mV. Samples 13 to 40 are the counted
-* levels: 24 across the range, then 2 mV below and above each trip point found.
-let jfirst = 13
-let jlast = 40
-let hlo = 0.101
-let hhi = 0.149
-let llo = -0.149
-let lhi = -0.101
+* Sample 0 warms up. Samples 1 to 14 bisect the two comparators' own trip points, +Vref/4 on odd
+* samples and -Vref/4 on even ones, seven steps each over 125 +/- 50 mV (4 sigma of the trip
+* points' spread under mismatch), to 0.8 mV. Samples 15 to 42 are the counted levels: 24 across
+* the range, then 2 mV below and above each trip point found.
+let jfirst = 15
+let jlast = 42
+let hlo = 0.075
+let hhi = 0.175
+let llo = -0.175
+let lhi = -0.075
+let step = 0.1/128
 let vnow = 0
 
 *---- run, one pause a period --------------------------------------------------
@@ -114,7 +116,7 @@ let vnow = 0
 * so the code is read and the next sample's level is set.
 let j = 0
 stop when time > 25n
-tran 0.05n 1640n 0 1n
+tran 0.05n 1720n 0 1n
 while j lt jlast
   let n = length(time)
   let code1 = v(s1c1)[n-1] gt v(vdd)[n-1]/2
@@ -175,14 +177,21 @@ while j lt jlast
 end
 
 *---- trip points and record ---------------------------------------------------
+* A search that ended next to its window's edge did not find the trip point, so the levels beside
+* it are not beside it: the record is not written and the post script fails.
 let trip_hi_mv = 1000*(hlo + hhi)/2
 let trip_lo_mv = 1000*(llo + lhi)/2
 echo "trip_hi_mv = $&trip_hi_mv"
 echo "trip_lo_mv = $&trip_lo_mv"
-linearize sinp sinn o1p o1n p1e p2e s1c1 s1c0
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata residue.dat sinp sinn o1p o1n p1e p2e s1c1 s1c0
+let edge = (hlo lt 0.075 + step) or (hhi gt 0.175 - step) or (llo lt -0.175 + step) or (lhi gt -0.075 - step)
+if edge eq 1
+  echo "trip search ended at its window's edge: no record"
+else
+  linearize sinp sinn o1p o1n p1e p2e s1c1 s1c0
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=7
+  wrdata residue.dat sinp sinn o1p o1n p1e p2e s1c1 s1c0
+end
 .endc
 .end

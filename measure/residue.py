@@ -9,7 +9,7 @@ import numpy as np
 from measure.codes import MeasureError, Record, crossings, logic_levels, sample_at
 
 VREF = 0.5
-FIRST = 13       # a warm-up sample and 12 trip-point search samples before the first level
+FIRST = 15       # a warm-up sample and 14 trip-point search samples before the first level
 LEVELS = 28      # 24 even levels and 4 beside the trip points found
 VCM = 0.9        # the references' mean, where the output common mode belongs
 

@@ -470,9 +470,12 @@ ngspice in a scratch folder, the same deck before and after, on the same loaded 
   late decision leaves the OTA was never exercised. Fix: the bench finds both comparators' own
   trip points in the same run before the staircase. The control block pauses the transient at
   25 ns into every period (stage 1 has decided and its switches are open), reads the stage's
-  code, and sets the next period's input: samples 1 to 12 bisect the two trip points, six steps
-  each over 125 +/- 24 mV, alternating between the comparators, and double as the start-up
-  periods. The counted levels are the 24 across the range and 2 mV either side of each trip point
+  code, and sets the next period's input: samples 1 to 14 bisect the two trip points, seven
+  steps each over 125 +/- 50 mV, alternating between the comparators, and double as the start-up
+  periods. A first window of +/-24 mV was too narrow: under mismatch the trip points spread with
+  a sigma of 10 to 12.5 mV, and two of the 80 searches of a whole CI run ended at its edge, where
+  the levels "beside" the trip point were not beside it. A search that ends next to its window's
+  edge now writes no record, so that run fails. The counted levels are the 24 across the range and 2 mV either side of each trip point
   found. At tt the run takes 1 min 40 s (signoff sim, loaded machine) and finds +123.9 and
   -125.4 mV with no mismatch.
 - **Plain capacitors inside the stage would fail its LVS.** The stage carried 10 fF estimates on
