@@ -57,8 +57,8 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - medium
      - Bench-only 10 Mohm DC paths; no pm_deg unless the .op lies within 10 mV of the same
        network's transient
-     - op_err_mv 0.96, 0.40, 0.63, 1.96 mV (ota_pm) and 0.88, 0.35, 0.57, 1.85 mV (ota_pm7) at tt,
-       ss_hot, ss_cold, ff_cold (signoff sim)
+     - op_err_mv 3.7, 2.3, 2.3, 5.7 mV (ota_pm) and 3.6, 2.2, 1.8, 5.6 mV (ota_pm7) at tt,
+       ss_hot, ss_cold, ff_cold (run D); pm_deg printed at every corner
    * - R5
      - SNDR budget did not reach 46 dB once every error was counted
      - medium
@@ -69,7 +69,7 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - A0 at the swing ends short of the residue budget with a plain folded cascode
      - medium
      - Long-L sources and cascodes, low branch current; A0 printed at +/-0.25 V a side
-     - a0_min_db 66.9 dB at ss_hot, 70.8 to 72.4 elsewhere (signoff sim ota_pm); extracted 71.1 at tt
+     - a0_min_db 66.9 dB at ss_hot, 70.8 to 72.4 elsewhere (run D); extracted 67.0 at ss_hot
    * - R7
      - CI time counted half the converter runs
      - low
@@ -122,8 +122,8 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - Stage 7's OTA had under half the benched load
      - medium
      - Nine 75 fF units a side on stage 7's output; bench ota_pm7 with stage 7's own load
-     - ota_pm_stage7 row: pm_deg 78.7, 87.1, 84.2, 74.7 deg at tt, ss_hot, ss_cold, ff_cold
-       (signoff sim)
+     - ota_pm_stage7 row: pm_deg 78.9, 86.8, 85.2, 75.2 deg at tt, ss_hot, ss_cold, ff_cold
+       (run D)
    * - V1
      - Bootstrapped switch devices beyond the 1.8 V devices' 1.95 V operating range on their
        edges
@@ -155,8 +155,10 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - high
      - Cr leaves the outputs on the early amplification phase, before the stage's switches kick
        the output common mode (new OTA ports cmc, cmcb)
-     - op_err_mv at most 1.96 mV; stage output common mode within 6.5 to 10.7 mV of 0.9 V (cm_mv,
-       residue, signoff sim); ota_pm_stage7 met at every corner
+     - op_err_mv at most 5.7 mV, ff_cold (run D; 1.96 mV before the 48/48 um top-plate short
+       of the ss_cold lag fix); stage output common mode within 6.5 to 10.7 mV of 0.9 V without
+       mismatch (cm_mv, signoff sim), up to 27.5 mV over the 40 mismatch runs (run D);
+       ota_pm_stage7: pm_deg 78.9, 86.8, 85.2, 75.2 deg (run D)
    * - V5
      - The model's comparator offsets had no source at the slow corners
      - medium

@@ -454,7 +454,10 @@ ngspice in a scratch folder, the same deck before and after, on the same loaded 
   that fits the codes best, a diagnostic: the rows' instant stays the 50% fall of p1e). Fix: a
   48/48 um short: lag_ns 0.40 and 1 LSB at ss_cold (signoff sim conv). Residue at ss_cold moved
   from 0.43 to 0.58 mV on the previous OTA (more charge injection, common mode), inside the
-  budget. A bootstrapped short did not work (next entry).
+  budget. It costs common-mode accuracy in ota_pm's network: its larger channel charge lands on
+  the summing nodes each period, and op_err_mv rose from 0.96 to 3.7 mV at tt and from 1.96 to
+  5.7 mV at ff_cold (run D), still inside the 10 mV check. A bootstrapped short did not work
+  (next entry).
 - **A bootstrapped differential short at the top plates spoiled bottom-plate sampling.** To cut
   the sampling network's lag at ss_cold, the 16/16 um gate shorting the summing nodes was replaced
   by a 16 um bootstrapped switch on pse: residue at ss_cold rose from 0.43 to 3.65 mV with a

@@ -3,26 +3,27 @@
 ## 1. Figures
 
 The OTA, the MDAC, the comparator and the stage that joins them are drawn (layout/core.py) and
-extracted by signoff with capacitance only. The table compares each block's main figure on the schematic and on the
-extraction at the four corners, without mismatch. Schematic figures are `signoff sim
-signoff/adc.toml BENCH` runs, extracted ones `signoff sim signoff/core.toml BENCH` or the
-`signoff run signoff/core.toml` of the same netlist, all of 2026-12-23. The converter itself is
+extracted by signoff with capacitance only. The table compares each block's main figure on the
+schematic and on the extraction at the four corners, without mismatch. Schematic figures are `signoff sim
+signoff/adc.toml BENCH` runs, extracted ones the `signoff run signoff/core.toml` of run D (the
+clean-clone `.ci/run` of the final commit) and, for the threshold error, `signoff sim
+signoff/core.toml cmp_offset` on the same netlist, all of 2026-12-23. The converter itself is
 still simulated on the schematic (signoff/pending: extracted_converter).
 
 | Figure | View | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | OTA loop phase margin, ota_pm (deg) | schematic | 81.0 | 91.3 | 96.0 | 76.7 |
-| | extracted OTA, MDAC and comparators | 82.8 | 89.9 | 94.1 | 80.0 |
+| | extracted OTA, MDAC and comparators | 82.9 | 89.9 | 94.2 | 80.1 |
 | OTA loop crossover, ota_pm (MHz) | schematic | 113 | 98 | 172 | 138 |
-| | extracted | 85 | 74 | 115 | 101 |
+| | extracted | 84 | 73 | 113 | 100 |
 | OTA gain at +/-0.25 V a side, ota_pm (dB) | schematic | 71.1 | 66.9 | 70.8 | 72.4 |
 | | extracted | 71.1 | 67.0 | 70.8 | 72.4 |
 | Comparator decision at 2 mV, cmp_delay (ns) | schematic | | 0.58 | 0.68 | |
-| | extracted | | 1.02 | 1.41 | |
+| | extracted | | 1.02 | 1.42 | |
 | Comparator threshold error, cmp_offset, no mismatch (mV) | schematic | -0.53 | +1.15 | -0.26 | -1.01 |
-| | extracted | +0.39 | +1.93 | +11.33 | +0.19 |
+| | extracted | +0.77 | +2.31 | +11.98 | +0.56 |
 | First-stage residue error, residue, no mismatch (mV) | schematic | 0.05 | 0.15 | 0.39 | 0.07 |
-| | extracted stage | 0.32 | 1.01 | 1.78 | 0.40 |
+| | extracted stage | 0.32 | 1.01 | 1.77 | 0.44 |
 | Converter code error, conv (LSB) | schematic | 1 | 1 | 1 | |
 | | extracted | not run | | | |
 
