@@ -15,9 +15,9 @@ the first cut, when the first stage was to be drawn and the MDAC's signal-follow
 were bootstrapped (S1 to S3 for the review's second round of cases, V1 to V5 for its findings).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with its latest result. Figures are transistor-level on the schematic unless
-the row says extracted or model. "Run A" is the whole `.ci/run` of the first cut; "run C" is
-the whole `.ci/run` on a clean clone in this round (2026-12-23); a named `signoff sim` is a single
-bench run of the same day on the netlist described.
+the row says extracted or model. "Run A" is the whole `.ci/run` of the first cut; "run D" is
+the whole `.ci/run` on a clean clone of commit 832025d (2026-12-23); a named `signoff sim` is a
+single bench run of the same day on the netlist described.
 
 The severity scale is: high, the converter misses a binding row or fails outright; medium, a
 row is met without margin or a check can pass a broken circuit; low, cost or time only.
@@ -141,8 +141,9 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
        phases in place of the clock generator in block benches; records without rows moved to
        make targets
      - Converter transient 1735 s against 2490 s by hand on the same loaded machine, 95 of 100
-       codes equal (design notes); residue 1 min 40 s at tt against 3 min 36 s. The whole clean-clone run C took 2451 s wall and 218.8
-       core-minutes on 8 cores: over the 180 core-minute budget (signoff/pending: ci_time)
+       codes equal (design notes); residue 1 min 40 s at tt against 3 min 36 s. Run D took 3298 s wall (the converter at ff_cold
+       ran into the bench's 45-minute limit, now 60) and 248 core-minutes on 8 cores: over the
+       180 core-minute budget (signoff/pending: ci_time)
    * - V3
      - The inter-stage wire estimate was lost from benches that build stages directly
      - medium

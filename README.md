@@ -6,12 +6,13 @@ can estimate time of flight. Seven identical 1.5-bit stages (flip-around MDAC, f
 with switched-capacitor common-mode feedback, two dynamic comparators with capacitive thresholds),
 a final one-bit comparator, a non-overlapping clock generator and a bias block, all hand-written
 SPICE on the kit's devices; delay alignment and digital correction in synthesisable SystemVerilog.
-Supply 1.7 to 1.9 V, -20 to 85 C; one 8-bit word a clock after a fixed latency of 6 periods.
+Supply 1.7 to 1.9 V, -20 to 85 C; one 8-bit word a clock after a fixed latency of 6 periods. The
+first stage's OTA, MDAC and comparator are drawn with klayout.db, DRC and LVS clean.
 
 What sets the design apart: every block is designed against its real neighbours from the first
 cut. The OTA is sized and benched with an instance of the next stage as its load, not a guessed
 capacitor (the reference 0.35 um design of this architecture fell from 25 to 10 MS/s because its
-OTA had been sized against 1 pF). See "The OTA's load" below.
+OTA had been sized against 1 pF). See "The OTA's load" below. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -25,71 +26,92 @@ OTA had been sized against 1 pF). See "The OTA's load" below.
                           | c1 c0       | c3 c2           | c13 c12 |
    one stage:             v             v                 v         v
    +--------------------------------------------------+   +------------------+   +--------+
-   | MDAC: Cs = Cf = 4 x 75 fF a side, flip-around     |   | clkgen: p1 p2,   |   | bias:  |
-   | OTA: folded cascode, SC-CMFB (refp/refn refresh)  |   | early p1e p2e,   |   | beta   |
-   | cmp +Vref/4, cmp -Vref/4: C1:C2 = 1:3, StrongARM  |   | latch l1 l2,     |   | mult., |
-   | encoder: code 10/01/00, DAC selects gated by done |   | dclk             |   | ib1..7 |
-   +--------------------------------------------------+   +------------------+   | vcmi   |
-                                                                                  +--------+
+   | MDAC: Cs = Cf = 4 x 75 fF a side, flip-around,    |   | clkgen: p1 p2,   |   | bias:  |
+   |   bootstrapped input, feedback and refp switches  |   | early p1e p2e,   |   | beta   |
+   | OTA: folded cascode, SC-CMFB (refresh on ps,      |   | latch l1 l2,     |   | mult., |
+   |   output side on the early amplification phase)  |   | dclk             |   | ib1..7 |
+   | cmp +Vref/4, cmp -Vref/4: C1:C2 = 1:3, StrongARM  |   +------------------+   | vcmi   |
+   | encoder: code 10/01/00, DAC selects gated by done |                          +--------+
+   +--------------------------------------------------+   link: 150 fF a side and 20 fF a
+                                                           code line between stages
    c[14:0] --> rtl/bilby_correct.sv (odd codes on dclk rise, even on fall; d = sum (D_k+1) 2^(7-k) + c8)
            --> d[7:0], latency 6 periods
 ```
 
 ## Results
 
-Figures from transistors (schematic: nothing is drawn or extracted yet) or from the model, as each
-row says. "Run A" is `.ci/run` on a clean clone of this repository on 2026-12-22 (`signoff run
-signoff/adc.toml`, 2989 s wall on 8 cores); its converter bench ran out of time at ss_cold and
-ff_cold, which "run B" (`signoff sim signoff/adc.toml conv --corner ss_cold,ff_cold`, the same
-day, after the bench's time limit was raised) completed. The verdict of run A was SIGNOFF FAIL
-for those two timed-out runs alone; signoff/pending lists what is unmet now.
+Figures come from the schematic, the extracted layout or the model, as each row says. "Run D" is
+`.ci/run` on a clean clone of commit 832025d on 2026-12-23 (`make test`: pytest, then `signoff
+run` on signoff/core.toml and signoff/adc.toml; 3298 s wall and 248.3 core-minutes on 8 cores).
+Its verdicts were SIGNOFF PASS for signoff/core.toml (the drawn cells) and SIGNOFF FAIL for
+signoff/adc.toml for one reason alone: the converter's run at ff_cold was stopped by the bench's
+45-minute limit, now 60 (the following commit changes only that limit and documents). Every other
+item that fails stands in signoff/pending with its reason; only a SIGNOFF PASS of every
+configuration is a sign-off.
 
 | Row (limit) | Figure | Source, run |
 |---|---|---|
-| conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | transistors, run A |
-| conv: code error at every corner (<= 2 LSB) | **2 LSB** worst (ss_cold); 1 at tt, ss_hot and ff_cold | transistors, runs A and B |
-| code11: stage codes of 11 (0) | **0** at every corner | transistors, runs A and B |
-| power: supply power at typical, 25 MS/s (<= 17 mW) | **7.53 mW** (logic 0.15 mW more: 7.68 mW for the IP) | transistors, run A; logic from the flow |
-| residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **1.06 mV** worst (ss_cold sample 8); 0.21 to 1.06 mV over the 40 runs | transistors, run A |
-| ota_pm: OTA loop phase margin (>= 60 deg) | **76.7 deg** worst (ff_cold); 81.0 tt, 91.3 ss_hot, 96.0 ss_cold | transistors, run A |
-| cmp_delay: decision at 2 mV overdrive, slow corners (<= 3 ns) | **0.68 ns** (ss_cold), 0.58 ns (ss_hot) | transistors, run A |
-| cmp_offset: threshold error, 3 sigma of 30 samples (+/-60 mV) | **-30.4 / +27.5 mV** | transistors, run A |
-| startup: bias settling after the supply ramp (<= 5 us) | **0 us** at every corner (the reference follows the ramp; guards of design review R9 hold) | transistors, run A |
-| model_agree: model against transistors, same 100 samples (<= 1 LSB) | **1 LSB** worst (tt, ss_hot, ss_cold); 0 at ff_cold | model and transistors, runs A and B |
-| sndr_model: SNDR at 12.1 MHz, slow-corner parameters (>= 46 dB) | **49.90 dB** (ss_hot), 49.94 dB (ss_cold) | model, run A (noise: kT/C only, see below) |
-| sndr_model_40 (stretch, >= 45 dB) | **49.64 dB** (ss_cold), 49.88 dB (ss_hot) | model, run A |
-| logic_bench, logic_reset (0, 0) | **0 mismatches, 0 unknown bits** at 25 and 40 MS/s | logic, run A |
-| flow: violations, setup and hold slack, slow and fast, 5% derate | **0; +9.15 ns; +0.12 ns** | logic through the stock flow, run A |
+| conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | schematic, run D |
+| conv: code error at every corner (<= 2 LSB) | **1 LSB** at tt, ss_hot and ss_cold; ff_cold stopped by the time limit in run D | schematic, run D |
+| code11: stage codes of 11 (0) | **0** at every corner | schematic, run D |
+| power: supply power at typical, 25 MS/s (<= 17 mW) | **7.77 mW** (logic 0.15 mW more: 7.92 mW for the IP) | schematic, run D; logic from the flow |
+| residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **0.83 mV** worst (ss_cold sample 3) | schematic, run D |
+| core_residue: the same, the drawn stage's extraction, no mismatch (<= 2 mV) | **1.77 mV** worst (ss_cold); 0.32 tt, 1.01 ss_hot, 0.44 ff_cold | extracted, run D |
+| ota_pm: OTA loop phase margin (>= 60 deg) | **77.1 deg** worst (ff_cold); 80.8 tt, 89.5 ss_hot, 92.8 ss_cold | schematic, run D |
+| core_ota_pm: the same, extracted OTA, MDAC and comparators | **80.1 deg** worst (ff_cold); 82.9 tt, 89.9 ss_hot, 94.2 ss_cold | extracted, run D |
+| ota_pm_stage7: stage 7's loop with its own load (>= 60 deg) | **75.2 deg** worst (ff_cold); 78.9 tt, 86.8 ss_hot, 85.2 ss_cold | schematic, run D |
+| cmp_delay: decision at 2 mV overdrive, slow corners (<= 3 ns) | **0.68 ns** (ss_cold), 0.58 ns (ss_hot) | schematic, run D |
+| core_cmp_delay: the same, extracted comparator | **1.42 ns** (ss_cold), 1.02 ns (ss_hot) | extracted, run D |
+| cmp_offset: threshold error, 3 sigma of 30 samples (+/-60 mV) | **-30.4 / +27.5 mV** | schematic, run D |
+| startup: bias settling after the supply ramp (<= 5 us) | **0 us** at every corner | schematic, run D |
+| bsw_stress: worst device voltage of the bootstrapped switches (<= 1.95 V, the project's row) | **1.948 V** (ff_cold); 1.85 tt, 1.75 ss_hot, 1.76 ss_cold | schematic, run D |
+| model_agree: model against transistors, same 100 samples (<= 1 LSB) | **1 LSB** at tt, ss_hot and ss_cold | model and schematic, run D |
+| sndr_model: SNDR at 12.1 MHz, slow-corner parameters (>= 46 dB) | **49.91 dB** (ss_hot), 49.94 dB (ss_cold) | model, run D (noise: kT/C only) |
+| sndr_model_40 (stretch, >= 45 dB) | **49.83 dB** (ss_cold), 49.85 dB (ss_hot) | model, run D |
+| logic_bench, logic_reset (0, 0) | **0 mismatches, 0 unknown bits** at 25 and 40 MS/s | logic, run D |
+| flow: violations, setup and hold slack, slow and fast, 5% derate | **0; +9.15 ns; +0.12 ns** | logic through the stock flow, run D |
 
-Other figures of run A: OTA A0 at the swing ends (+/-0.25 V a side) 66.9 dB at ss_hot, 71.1 dB at
-tt; loop crossover 98 to 172 MHz; bias current 8.1 to 12.9 uA over the corners and vcmi 0.88 to
-0.93 V. The model's noise is the sampling networks' kT/C only (76 to 91 uV rms); the OTA's noise
-is not in it yet, so its SNDR is near the ideal 49.96 dB and is not yet a noise figure. One
-transistor run of the whole converter takes 31 to 35 minutes a corner (sharing 8 cores with the
-other runs), against the architecture's 15-minute budget; doc/design-notes.md says what was
-done about it.
+Other figures of run D: the converter's transient took 1721, 1713 and 1862 s at tt, ss_hot and
+ss_cold with the other runs sharing the 8 cores, and over 2650 s at ff_cold; the held sample
+lags the input by 0.23, 0.37 and 0.36 ns at tt, ss_hot and ss_cold (lag_ns, a diagnostic fit;
+the rows' instant stays the 50% fall of p1e); the stage's output common mode sits within
+27.5 mV of 0.9 V at the end of amplification over the 40 mismatch runs, and within 11 mV without
+mismatch (cm_mv). The
+model's noise is the sampling networks' kT/C only, so its SNDR is near the ideal 49.96 dB and is
+not yet a noise figure.
+
+The drawn cells, from signoff's DRC, LVS and extraction (run D):
+
+| Cell | Area (um2) | Wiring (fF) | DRC, LVS |
+|---|---|---|---|
+| ota | 3208.5 | 571.6 | clean, match |
+| mdac | 5786.2 | 1286.3 | clean, match |
+| cmp | 430.2 | 157.2 | clean, match |
+| stage | 17743.6 | 2570.4 | clean, match |
+
+doc/layout_stage.png shows the drawn stage; doc/extracted.md compares schematic and extracted
+figures corner by corner.
 
 ## The OTA's load
 
 The OTA is never benched against a lumped capacitor. Its bench (benches/ota_pm.sp) instantiates the
-real next stage in its sampling phase on the OTA's outputs: the next MDAC (ip/mdac.spice, Cs + Cf
-through its bootstrapped sampling switches, top plates held at vcmi), the next stage's two
-comparators (ip/cmp.spice, threshold capacitors sampling), the next stage's idle OTA on those
-summing nodes, and the wire estimates of ip/stage.spice. The OTA's own CMFB capacitors are in its
-cell, and its own MDAC closes the loop in the amplification phase. Per side, as formed there:
+real next stage in its sampling phase on the OTA's outputs: the next MDAC (Cs + Cf through its
+bootstrapped sampling switches, top plates held at vcmi), the next stage's two comparators
+(threshold capacitors sampling), the next stage's idle OTA on those summing nodes, and the route
+between the stages (ip/link.spice, the same cell the converter uses). The OTA's own CMFB
+capacitors are in its cell, and its own MDAC closes the loop in the amplification phase. Per side:
 
 | Part of the load | fF |
 |---|---|
 | next stage's Cs + Cf (four 75 fF units each) | 600 |
 | two comparators' C1 + C2 (1 + 3 units of 25 fF each) | 200 |
 | CMFB capacitors in the OTA (Cc + Cr, two 25 fF units each) | 100 |
-| wiring estimate to ground (stage.spice) | 150 |
+| route to the next stage (ip/link.spice) | 150 |
 | own Cf in series with Cs and the input capacitance, in the feedback network | about 170 |
-| **total, before switch and junction capacitance** | **about 1.22 pF** |
+| **total, before switch, junction and drawn wiring capacitance** | **about 1.22 pF** |
 
-That is what the architecture's budget (Budgets: OTA load) counted, and what the reference design's
-guessed 1 pF missed. Stage 7 has no next stage, so ip/adc_core.spice gives it a dummy load of nine
-75 fF units a side, and bench ota_pm7 shows its loop with that load (ota_pm7's figures below).
+Stage 7 has no next stage, so ip/adc_core.spice gives it a dummy load of nine 75 fF units a side,
+and bench ota_pm7 shows its loop with that load (row ota_pm_stage7).
 
 ## Commands
 
@@ -99,27 +121,30 @@ Two commands, from the project's root:
   the correction logic cosimulated in Icarus, and prints its figures and rows (code error against
   ideal, code 11 count, supply power, latency, model agreement) as a table.
 - `make test` runs the tests: pytest of the measurement code, then `signoff run` on every
-  configuration in signoff/, whole. `.ci/run` calls it after installing the Python packages.
+  configuration in signoff/, whole. `.ci/run` calls it.
 
-Other targets: `make logic`, `make flow`, `make conv-hand CORNER=ss_cold` (the whole converter
-outside signoff, with the same kit files), and `make crossings` (outside CI: each block's shortest
-bench at the specification's crossing corners; writes doc/crossings.md, failures included).
+Both install the Python packages that the project imports (requirements.txt) and draw the layout
+first. Other targets: `make layout` (build/layout/*.gds), `make logic`, `make flow`,
+`make conv-hand CORNER=ss_cold` (the whole converter outside signoff), and, outside CI,
+`make records` (benches that no row uses, doc/records.md) and `make crossings` (each block's
+shortest bench at the specification's crossing corners, doc/crossings.md, failures included).
 
 ## Tools the project needs
 
 - **signoff**, the sign-off command of this project (`signoff help`). It runs the benches at the
-  corners of signoff/adc.limits.toml, with seeded mismatch where a row asks for it, and holds
-  each figure to the specification. Its last line is the verdict: only **SIGNOFF PASS** is signed
-  off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list
-  of what is unmet; it is not a sign-off.
-- ngspice (with XSPICE d_cosim and Icarus's libvvp), Icarus Verilog, the OpenROAD flow scripts
-  ($FLOW_HOME) with Yosys and OpenSTA, the SKY130 kit ($PDK_ROOT), python3 with numpy, scipy and
-  pytest.
+  corners of the locked limits, with seeded mismatch where a row asks for it, runs DRC, LVS and
+  extraction on the drawn cells, and holds each figure to the specification. Its last line is the
+  verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
+  listed in signoff/pending, the one list of what is unmet; it is not a sign-off.
+- ngspice (with XSPICE d_cosim and Icarus's libvvp), Icarus Verilog, Magic and Netgen (through
+  signoff), the OpenROAD flow scripts ($FLOW_HOME) with Yosys and OpenSTA, the SKY130 kit
+  ($PDK_ROOT), python3 with the packages of requirements.txt (numpy, scipy, pytest, matplotlib,
+  klayout).
 
 ## Repository
 
-ip/ (SPICE, one block a file), benches/ (decks and bench commands), measure/ (codes, residue and
-spectrum, with tests in tests/), model/ (real-number SystemVerilog model and its characterization
-decks in model/char/), rtl/, flow/, signoff/ (configuration, the locked limits, pending),
-doc/ (datasheet, design notes, design review table, plots), tests/ (cases, faults), Makefile,
-.ci/run.
+ip/ (SPICE, one block a file), layout/ (klayout.db scripts of the drawn cells), benches/ (decks
+and bench commands), measure/ (codes, residue and spectrum, with tests in tests/), model/
+(real-number SystemVerilog model and its characterization decks in model/char/), rtl/, flow/,
+signoff/ (configurations, the locked limits, pending), doc/ (datasheet, design notes, design
+review table, records, plots), tests/ (cases, faults), Makefile, .ci/run.

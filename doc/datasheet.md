@@ -24,32 +24,34 @@ test.
 
 ## Results
 
-The specification's rows, with their figures and runs, are the table in README.md ("Results"). Block
-figures behind them, transistors (schematic), from run A (`.ci/run` on a clean clone, 2026-12-22)
-unless named otherwise (run B: `signoff sim signoff/adc.toml conv --corner ss_cold,ff_cold`, the
-same day, which completed the two converter corners that run A's time limit cut):
+The specification's rows, with their figures and runs, are the table in README.md ("Results").
+The block figures behind them come from run D (`.ci/run` on a clean clone, 2026-12-23) on the
+schematic unless a row says extracted, or from the bench records of the same day (`make
+records`, doc/records.md). Extracted figures of the drawn cells, corner by corner, are in
+doc/extracted.md.
 
 | Block | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| whole converter | code error (LSB) | 1 | 1 | 2 (run B) | 1 (run B) |
-| whole converter | supply power (mW) | 7.53 | 5.80 | 6.30 (run B) | 9.91 (run B) |
-| OTA (ota_pm) | loop phase margin (deg) | 81.0 | 91.3 | 96.0 | 76.7 |
-| OTA (ota_pm) | loop crossover (MHz) | 113 | 98 | 172 | 138 |
+| whole converter | code error (LSB) | 1 | 1 | 1 | stopped by the time limit |
+| whole converter | supply power (mW) | 7.77 | 6.01 | 6.51 | |
+| OTA (ota_pm) | loop phase margin (deg) | 80.8 | 89.5 | 92.8 | 77.1 |
+| OTA (ota_pm) | loop crossover (MHz) | 107 | 91 | 153 | 130 |
 | OTA (ota_pm) | A0 mid swing / at +/-0.25 V a side (dB) | 72.2 / 71.1 | 70.5 / 66.9 | 72.2 / 70.8 | 73.0 / 72.4 |
-| OTA (ota_pm) | common-mode loop phase margin (deg) | 92.3 | 93.3 | 93.2 | 92.1 |
-| stage 7's OTA (ota_pm7, signoff sim) | loop phase margin (deg) | 78.7 | 87.1 | 84.2 | no figure (its .op check reads 13.4 mV) |
-| first stage (residue) | residue error, worst of 10 mismatch samples (mV) | 0.42 | 0.57 | 1.06 | 0.37 |
-| comparator (cmp_delay) | decision at 2 mV overdrive (ns) | 0.44 (design run) | 0.58 | 0.68 | 0.34 (design run) |
+| OTA (ota_pm) | common-mode loop phase margin (deg) | 92.0 | 93.0 | 92.9 | 91.7 |
+| OTA (ota_pm) | operating-point check, op_err_mv (limit 10) | 3.7 | 2.3 | 2.3 | 5.7 |
+| stage 7's OTA (ota_pm7) | loop phase margin (deg) | 78.9 | 86.8 | 85.2 | 75.2 |
+| OTA, extracted (core_ota_pm) | loop phase margin (deg) | 82.9 | 89.9 | 94.2 | 80.1 |
+| first stage (residue) | residue error, worst of 10 mismatch samples (mV) | 0.43 | 0.50 | 0.83 | 0.48 |
+| first stage, extracted (core_residue) | residue error, no mismatch (mV) | 0.32 | 1.01 | 1.77 | 0.44 |
+| comparator (cmp_delay) | decision at 2 mV overdrive (ns) | | 0.58 | 0.68 | |
+| comparator, extracted (core_cmp_delay) | decision at 2 mV overdrive (ns) | | 1.02 | 1.42 | |
 | comparator (cmp_offset) | threshold error, 30 samples at tt (mV) | mean -1.46, 3 sigma -30.4 / +27.5 | | | |
-| input switch (ron, signoff sim) | on-resistance at 0.9 V / worst over the swing (ohm) | 54 / 55 | 76 / 78 | 52 / 54 | 40 / 41 |
-| bias (startup) | reference current (uA), vcmi (V) | 10.2, 0.906 | 8.1, 0.880 | 9.2, 0.904 | 12.9, 0.928 |
+| bootstrapped switches (bsw_stress) | worst device voltage (V, limit 1.95) | 1.85 | 1.75 | 1.76 | 1.948 |
+| input switch (ron, make records) | on-resistance at 0.9 V / worst over the swing (ohm) | 54 / 55 | 76 / 78 | 52 / 54 | 40 / 41 |
 | bias (startup) | settling after the supply ramp (us) | 0 | 0 | 0 | 0 |
-| clock generator (clkgen, signoff sim) | non-overlap gap / early lead / latch delay (ns) | 0.56 / 0.56 / 0.61 | 0.74 / 0.75 / 0.81 | 0.71 / 0.79 / 0.84 | 0.42 / 0.43 / 0.48 |
-| model (slow corners) | SNDR at 12.1 MHz, 25 MS/s / 40 MS/s (dB) | | 49.90 / 49.88 | 49.94 / 49.64 | |
+| clock generator (clkgen, make records) | non-overlap gap / early lead / latch delay (ns) | 0.56 / 0.56 / 0.61 | 0.74 / 0.75 / 0.81 | 0.71 / 0.79 / 0.84 | 0.42 / 0.43 / 0.48 |
+| model (slow corners) | SNDR at 12.1 MHz, 25 MS/s / 40 MS/s (dB) | | 49.91 / 49.85 | 49.94 / 49.83 | |
 | correction logic (flow) | setup / hold slack, slow and fast, 5% derate (ns); power at tt (mW) | +9.15 / +0.12; 0.154 | | | |
-
-"design run" marks a figure from the comparator's design runs (`signoff sim` without mismatch),
-not from run A, whose cmp_delay row runs the slow corners only.
 
 ## Plots
 

@@ -6,7 +6,7 @@ The OTA, the MDAC, the comparator and the stage that joins them are drawn (layou
 extracted by signoff with capacitance only. The table compares each block's main figure on the
 schematic and on the extraction at the four corners, without mismatch. Schematic figures are `signoff sim
 signoff/adc.toml BENCH` runs, extracted ones the `signoff run signoff/core.toml` of run D (the
-clean-clone `.ci/run` of the final commit) and, for the threshold error, `signoff sim
+clean-clone `.ci/run` of commit 832025d, whose netlists the final commit keeps) and, for the threshold error, `signoff sim
 signoff/core.toml cmp_offset` on the same netlist, all of 2026-12-23. The converter itself is
 still simulated on the schematic (signoff/pending: extracted_converter).
 
