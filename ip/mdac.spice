@@ -1,39 +1,22 @@
-* bilby-range: flip-around MDAC of one 1.5-bit stage (architecture, Blocks: MDAC)
-*
-* Per side: Cs = Cf = 300 fF, each four 75 fF MIM units drawn as separate instances so that every
-* unit takes its own mismatch draw. The MIM top plate (c0) is the summing node, the bottom plate
-* (c1, the larger parasitic to substrate) is the switched node.
-*
-* Sampling (ps high): both bottom plates follow the input; the summing nodes sit at vcmi through the
-* pse switches, which open first (pse falls >= 0.3 ns before ps), so the sampled charge is set by
-* the top-plate switch alone and its injection is signal-independent (bottom-plate sampling).
-* The OTA outputs are shorted together while idle (ps), so amplification starts from a balanced
-* output instead of a rail.
-* Amplification (pa high): Cf's bottom plate goes to the output (flip-around), Cs's to the DAC level
-* chosen by the stage's code: sp (D = +1) puts refp on the p side and refn on the n side, sn
-* (D = -1) the reverse, sz (D = 0) vcmi on both. Then, with the summing nodes at vcmi,
-*     v(outp) - v(outn) = (1 + Cs/Cf) * vin - (Cs/Cf) * D * (v(refp) - v(refn)) = 2 vin - D Vref.
-*
-* Feedback sense: Cf returns outp to sump, so sump must drive the OTA's inverting input (ota inn)
-* and sumn its non-inverting input (ota inp); stage.spice wires it so.
-*
-* Switches are transmission gates with nfet_01v8_lvt n-devices (design review R8: at ss_cold and
-* 1.7 V a plain nfet_01v8 and pfet_01v8 are both near threshold with the channel at 0.9 V), except
-* where a gate carries signal at a level a plain gate cannot pass at ss_cold, 1.7 V, which are
-* bootstrapped (mdac_bsw below): the four input sampling switches (tracking budget; architecture,
-* Budgets: code error), the two flip-around feedback switches (in the OTA's loop at the output's
-* level: as 6/6 um gates they left 8.2 mV of residue error at ss_cold, bootstrapped 0.8 mV), and
-* the two DAC switches to refp (1.15 V, where the pfet's |Vt| of about 1.1 V at ss_cold leaves a
-* plain gate nearly off). A bootstrapped switch's recharge phase is the one in which it is off.
+*------------------------------------------------------------------------------
+* mdac.spice  Flip-around MDAC with bootstrapped signal switches
+*------------------------------------------------------------------------------
+* Per side Cs = Cf = 300 fF, four 75 fF units each. The units' top plates are the summing nodes.
+* Sampling (ps): the bottom plates follow the input and the summing nodes sit at vcmi through the
+* pse switches, which open first. Amplification (pa): Cf flips to the output and Cs goes to the
+* DAC level, so v(outp) - v(outn) = 2 vin - D Vref. Cf returns outp to sump, so sump drives the
+* OTA's inverting input. Switches whose channel follows the signal or sits at refp are
+* bootstrapped; a bootstrapped switch recharges in the phase in which it is off.
 
-* Transmission gate: a--b closed while c is high (cb is its complement).
-* wn, wp: widths in um; L = 0.15 um (minimum) for the least on-resistance per gate charge.
+*---- transmission gate ---------------------------------------------------------
+* a--b closed while c is high; minimum L for the least on-resistance per gate charge
 .subckt mdac_tg a b c cb vdd vss wn=4 wp=4
 XMN a c b vss sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP a cb b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends mdac_tg
 
-* Bootstrapped switch: a--b closed while ps is high (a = the input, b = a bottom plate). Its ports
+*---- bootstrapped switch -------------------------------------------------------
+* a--b closed while ps is high (a = the input, b = a bottom plate). Its ports
 * are named for the sampling switches; the feedback and DAC switches connect their own on-phase to
 * ps/psb and their off phase (the stage's sampling phase ps) to pa.
 * One nfet_01v8_lvt (MS) whose gate g is driven to v(a) + about 0.9 vdd while ps is high, so its
@@ -109,7 +92,8 @@ XMPK  m    psb  vdd  vdd sky130_fd_pr__pfet_01v8     W=2     L=0.15 ad=0.58  as=
 .ends mdac_bsw
 
 .subckt mdac inp inn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab sp spb sn snb sz szb vdd vss
-* --- capacitors: 4 units of 75 fF each (w = l = 5.97 um drawn; the model adds 0.15 um to each side: 2 fF/um2 x 6.12 um x 6.12 um) ---
+*---- capacitors --------------------------------------------------------------
+* 75 fF units: 5.97 um drawn, 6.12 um with the model's 0.15 um, 2 fF/um2
 * Cs, p side: top plate sump, bottom plate bsp
 XCSP1 sump bsp sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XCSP2 sump bsp sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
@@ -131,43 +115,35 @@ XCFN2 sumn bfn sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XCFN3 sumn bfn sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XCFN4 sumn bfn sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
-* --- sampling switches (ps): each 300 fF array tracks the input through its own bootstrapped switch ---
-* The transmission gates that stood here (16/16 um) read 190 ohm at tt but 1.0 kohm at ss_cold, 1.7 V
-* with the channel at 0.9 V and 5.5 kohm near 1.0 V (bench ron; design review R8). The bootstrapped
-* switch reads 41 to 78 ohm over the corners, within 5% over the swing (bench ron).
+*---- sampling switches (ps) --------------------------------------------------
+* 41 to 78 ohm over the corners, flat within 5% over the swing; a 16/16 um gate read 5.5 kohm at ss_cold
 XSSP inp bsp ps psb pa vdd vss mdac_bsw
 XSFP inp bfp ps psb pa vdd vss mdac_bsw
 XSSN inn bsn ps psb pa vdd vss mdac_bsw
 XSFN inn bfn ps psb pa vdd vss mdac_bsw
 
-* --- top-plate switches (pse, opened first): summing nodes at vcmi while sampling ---
-* While the input moves, each side's 600 fF draws C dv/dt through the top plates, so their
-* switches are part of the sampling network's time constant exactly as the bottom switches are.
-* That current is differential (the input's common mode is steady): a 16/16 um gate shorting sump
-* to sumn carries it (190 ohm at tt: a differential time constant of about 0.06 ns). 2/2 um gates
-* here gave a 1.1 ns lag in the whole converter at tt (4 LSB at the sine's zero crossings).
-* 8/8 um gates to vcmi restore the common level: each amplification leaves the top plates up to
-* 200 mV away from vcmi, and 2/2 um gates (kilohms at the slow corners) still held part of it at
-* the next sampling instant, so the sampled charge remembered the previous period (10.9 mV of
-* residue error at ss_hot, 298 mV at ss_cold; 0.43 and 2.6 mV with 8/8 um).
-* Their charge injection is signal-independent: the nodes sit at vcmi whatever the input.
+*---- top-plate switches (pse) ------------------------------------------------
+* The input's C dv/dt flows through these switches, so they are part of the sampling network's
+* time constant. Their injection is signal-independent: the nodes sit at vcmi whatever the input.
+* 8/8 um to vcmi: the top plates return from up to 200 mV away within the phase at ss_cold
 XTP sump vcmi pse pseb vdd vss mdac_tg wn=8 wp=8
 XTN sumn vcmi pse pseb vdd vss mdac_tg wn=8 wp=8
 * differential short 48/48 um: at ss_cold a 16/16 um gate read about 1 kohm at vcmi and the held
 * sample lagged the input 0.52 ns (0.31 ns at tt); 48/48 um gives 0.40 ns there
 XTD sump sumn pse pseb vdd vss mdac_tg wn=48 wp=48
 
-* --- output reset while idle (ps): outp to outn ---
+*---- output reset (ps) -------------------------------------------------------
 * 2/2 um: about 1 kohm discharges 1.2 pF a side in a few ns out of 19 ns
 XRST outp outn ps psb vdd vss mdac_tg wn=2 wp=2
 
-* --- flip-around feedback (pa): Cf bottom plate to the output ---
+*---- flip-around feedback (pa) -----------------------------------------------
 * bootstrapped (on pa, recharged on ps), 4 um: about 220 ohm in series with Cf at every corner, a
 * zero far above the loop's crossover; a 6/6 um gate here was kilohms at ss_cold
 XFBP outp bfp pa pab ps vdd vss mdac_bsw wms=4
 XFBN outn bfn pa pab ps vdd vss mdac_bsw wms=4
 
-* --- DAC (sp, sn, sz; already gated by pa and both comparators' done in the stage) ---
+*---- DAC (sp, sn, sz) --------------------------------------------------------
+* the selects are gated by pa and both comparators' done in the stage
 * to refn (0.65 V) and vcmi (0.9 V): 4/4 um gates, about 300 ohm into 300 fF at tt, 90 ps, small
 * against the OTA's 1.5 ns loop time constant; to refp (1.15 V): bootstrapped (on sp or sn, recharged
 * on ps), since there only the pfet of a plain gate conducts, and weakly at ss_cold
