@@ -413,6 +413,14 @@ ngspice in a scratch folder, the same deck before and after, on the same loaded 
   expansion and 55 s of parsing against 244 s of transient analysis. The kit's continuous models
   are subcircuits with parameter expressions, expanded once for each of about 2,500 devices. Not
   fixed: it is about an eighth of a whole run.
+- **The whole converter's first operating point failed at ff_cold.** In run C (clean-clone
+  `.ci/run`, commit 417f14f) the converter at ff_cold stopped before its first time step: gmin and
+  source stepping failed and the transient operating point reported "timestep too small" on the
+  body node of a comparator's sampling switch in stage 2. Every top plate and sampled node is a
+  floating capacitor node in the .op. Fix: `option rshunt=1e12` in the converter deck (1 Tohm
+  from every node to ground: 1 pA a volt, nothing over a 5 us run); the same deck then converged
+  by true gmin stepping (direct run, ff_cold). In run D the converter at ff_cold ran past the
+  bench's 45-minute limit (its transient is the longest of the four); the limit is now 60.
 - **What did not help.** The output bridges' 10 ps edges (500 ps gave the same iteration count),
   looser abstol or vntol (more rejected steps), Gear integration (more steps). reltol = 2e-3 cut
   iterations by 11% but was not taken, since it loosens every figure's convergence.
