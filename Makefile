@@ -5,24 +5,30 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+DRAWN   := ota mdac cmp stage
 
-.PHONY: all conv test deps layout pytest signoff logic flow conv-hand crossings records clean
+.PHONY: all conv test deps layout extracted pytest signoff logic flow conv-hand crossings records clean
 
 # ---- main job ------------------------------------------------------------------
 # the whole converter at typical through signoff's runner, with its table
 all: conv
 
-conv: deps layout
+conv: deps layout extracted
 	signoff sim signoff/adc.toml conv --corner tt
 
 # ---- tests -----------------------------------------------------------------------
-test: deps layout pytest signoff
+test: deps layout extracted pytest signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
 
 layout:
 	$(PYTHON) layout/core.py build/layout
+
+# Magic's extraction of the drawn cells, parallel fingers merged for the converter's benches
+extracted: layout
+	signoff extract signoff/core.toml $(DRAWN)
+	$(PYTHON) layout/merge.py --source build/extracted --target build/merged $(DRAWN)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -431,6 +431,51 @@ ngspice in a scratch folder, the same deck before and after, on the same loaded 
   the time steps by up to 0.32 mV of input, and those samples sit where the converter's own
   tracking lag already puts them next to a transition.
 
+- **Where the converter's time goes.** ngspice's rusage on a 20-period converter slice at tt
+  (the deck that signoff composes, run by hand with the machine otherwise idle) gave 172.8 of
+  213.2 s of transient analysis in device loading, 21.3 s in factoring and 6.6 s in solving, after
+  129.6 s of subcircuit and parameter expansion and 40.9 s of parsing. The circuit holds 2,601 kit
+  MOSFETs and 534 MIM units, 14,157 equations (the kit's models carry a body-resistor network),
+  and the process holds 2.4 GB, because every kit device is a subcircuit with its own copy of
+  about 48 bin models. One load pass costs 7.4 ms, about 2.8 us a device, twice the figure of the
+  two-stage residue deck, whose devices fit the caches better. The step control takes about 146
+  accepted points a period (19% more rejected): some 60 in the first 4.5 ns after each clock edge,
+  at 50 to 120 ps, where the phases, the latch clocks, 15 comparator decisions, the DAC selects
+  and the OTAs' slewing follow one another, then the 1 ns ceiling to the next edge. Each point
+  takes 6.7 Newton iterations at tt and 10.2 at ff_cold, which is why ff_cold runs 1.8 times as
+  long as tt (the residue deck: 6.9 against 4.6 iterations a point, and 2.0 times as long).
+- **Simulator settings, second round.** A six-period slice at tt, each change alone against the
+  same slice (64.0 s of analysis, 6,671 iterations, 842 points):
+
+  | Change | Analysis (s) | Iterations | Points (rejected) |
+  |---|---|---|---|
+  | none | 64.0 | 6,671 | 842 (160) |
+  | abstol = 1e-10 | 61.2 | 6,628 | 839 (160) |
+  | vntol = 1e-5 | 63.2 | 6,853 | 853 (159) |
+  | chgtol = 1e-13 | 60.7 | 6,345 | 566 (70) |
+  | reltol = 2e-3 | 66.0 | 6,893 | 642 (86) |
+  | newtrunc | 61.8 | 6,671 | 842 (160) |
+  | Gear integration | 94.8 | 9,713 | 1,443 (512) |
+  | no rshunt | 66.8 | 7,131 | 875 (190) |
+
+  None gains more than 5%, so none was taken. itl4 of 5, 10 or 20 gave the residue deck at
+  ff_cold exactly the same 65,471 iterations.
+
+- **A shorter start-up and a coarser step ceiling.** The converter bench with 4 start-up periods
+  instead of 10 (the sine's phase moved by 280.8 degrees so that the same 100 inputs are
+  sampled) ran 1290 s at tt, and with a 2 ns step ceiling as well 1252 s, against 1160 s for the
+  unchanged bench (signoff sim, the machine shared with three to five other runs in each case,
+  so the three times do not rank the settings). The unchanged bench gave exactly run E's 100 codes;
+  the 4-period start-up moved 8 codes by one (samples 9, 10, 31, 34, 46, 48, 75 and 98, each
+  within 2.2 mV of an ideal transition) and the 2 ns ceiling one more, so the converter has not
+  reached its working state after 4 periods. Not taken.
+- **The converter on the drawn cells' extraction.** With Magic's parallel fingers merged into kit
+  devices with m and mult (layout/merge.py, `make extracted`: OTA 195 to 51 device lines, MDAC 282
+  to 188, comparator 80 to 66, stage 709 to 430, capacitance unchanged), the converter's
+  transient took 1559 s at tt and 2259 s at ff_cold (signoff sim, shared machine), about a third
+  longer than the schematic, and read 1 LSB at both. Under CI load ff_cold would pass the bench's
+  60-minute limit, so the converter's configuration keeps the schematics.
+
 ## Common mode of the stage output
 
 - **The stage's output sat 80 mV above the references' mean at the end of amplification.** The
