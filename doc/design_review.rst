@@ -133,7 +133,9 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
        MPG connects only after the head start and x no longer dips below vss
      - bsw_stress row: vmax_v 1.85, 1.75, 1.76, 1.95 V at tt, ss_hot, ss_cold, ff_cold, none
        over 1.95 V (signoff sim); at the crossing ss, 1.9 V, -20 C 1.956 V for 0.08 ns on a refp
-       DAC switch, from the DAC selects' overshoot: a listed miss (signoff/pending)
+       DAC switch, from the DAC selects' overshoot: a listed miss (signoff/pending); on the
+       drawn stage's extraction 1.975 V at tt (doc/extracted.md, section 3), a listed miss
+       (signoff/pending: extracted_converter)
    * - V2
      - The simulation-time budget could not close: a 2-core machine needed over 135 minutes
      - medium
@@ -143,7 +145,10 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - Converter transient 1735 s against 2490 s by hand on the same loaded machine, 95 of 100
        codes equal (design notes); residue 1 min 40 s at tt against 3 min 36 s. Run D took 3298 s wall (the converter at ff_cold
        ran into the bench's 45-minute limit, now 60) and 248 core-minutes on 8 cores: over the
-       180 core-minute budget (signoff/pending: ci_time)
+       180 core-minute budget. Run E took 294.5 core-minutes. A second round of simulator
+       settings and a shorter start-up gained nothing that could be taken (design notes,
+       Simulation time); the kit's per-device cost holds the converter at about 1160 s a corner
+       alone (signoff/pending: ci_time)
    * - V3
      - The inter-stage wire estimate was lost from benches that build stages directly
      - medium

@@ -40,47 +40,46 @@ OTA had been sized against 1 pF). See "The OTA's load" below. The datasheet is d
 
 ## Results
 
-Figures come from the schematic, the extracted layout or the model, as each row says. "Run D" is
-`.ci/run` on a clean clone of commit 832025d on 2026-12-23 (`make test`: pytest, then `signoff
-run` on signoff/core.toml and signoff/adc.toml; 3298 s wall and 248.3 core-minutes on 8 cores).
-Its verdicts were SIGNOFF PASS for signoff/core.toml (the drawn cells) and SIGNOFF FAIL for
-signoff/adc.toml for one reason alone: the converter's run at ff_cold was stopped by the bench's
-45-minute limit, now 60 (the following commit changes only that limit and documents). Every other
-item that fails stands in signoff/pending with its reason; only a SIGNOFF PASS of every
-configuration is a sign-off.
+Figures come from the schematic, the extracted layout or the model, as each row says. "Run F" is
+`.ci/run` on a clean clone of commit 89a22df on 2026-12-23 (`make test`: pytest, the drawn
+cells' extraction, then `signoff run` on signoff/core.toml and signoff/adc.toml; 3227 s wall and 246.9 core-minutes on 8
+cores). Its verdicts were SIGNOFF PASS for signoff/core.toml (the drawn cells) and SIGNOFF OPEN for
+signoff/adc.toml, whose only failing item is the listed 10x latch-tail fault. Every item that
+fails and every part not yet built stands in signoff/pending with its reason. Only a SIGNOFF PASS
+of every configuration is a sign-off. The converter's configuration still simulates the
+schematics. doc/extracted.md gives a trial of it on the drawn cells' extraction, where the
+bootstrapped switches' device voltage reads 1.975 V against 1.95 V.
 
 | Row (limit) | Figure | Source, run |
 |---|---|---|
-| conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | schematic, run D |
-| conv: code error at every corner (<= 2 LSB) | **1 LSB** at tt, ss_hot and ss_cold; ff_cold stopped by the time limit in run D | schematic, run D |
-| code11: stage codes of 11 (0) | **0** at every corner | schematic, run D |
-| power: supply power at typical, 25 MS/s (<= 17 mW) | **7.77 mW** (logic 0.15 mW more: 7.92 mW for the IP) | schematic, run D; logic from the flow |
-| residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **0.83 mV** worst (ss_cold sample 3) | schematic, run D |
-| core_residue: the same, the drawn stage's extraction, no mismatch (<= 2 mV) | **1.77 mV** worst (ss_cold); 0.32 tt, 1.01 ss_hot, 0.44 ff_cold | extracted, run D |
-| ota_pm: OTA loop phase margin (>= 60 deg) | **77.1 deg** worst (ff_cold); 80.8 tt, 89.5 ss_hot, 92.8 ss_cold | schematic, run D |
-| core_ota_pm: the same, extracted OTA, MDAC and comparators | **80.1 deg** worst (ff_cold); 82.9 tt, 89.9 ss_hot, 94.2 ss_cold | extracted, run D |
-| ota_pm_stage7: stage 7's loop with its own load (>= 60 deg) | **75.2 deg** worst (ff_cold); 78.9 tt, 86.8 ss_hot, 85.2 ss_cold | schematic, run D |
-| cmp_delay: decision at 2 mV overdrive, slow corners (<= 3 ns) | **0.68 ns** (ss_cold), 0.58 ns (ss_hot) | schematic, run D |
-| core_cmp_delay: the same, extracted comparator | **1.42 ns** (ss_cold), 1.02 ns (ss_hot) | extracted, run D |
-| cmp_offset: threshold error, 3 sigma of 30 samples (+/-60 mV) | **-30.4 / +27.5 mV** | schematic, run D |
-| startup: bias settling after the supply ramp (<= 5 us) | **0 us** at every corner | schematic, run D |
-| bsw_stress: worst device voltage of the bootstrapped switches (<= 1.95 V, the project's row) | **1.948 V** (ff_cold); 1.85 tt, 1.75 ss_hot, 1.76 ss_cold | schematic, run D |
-| model_agree: model against transistors, same 100 samples (<= 1 LSB) | **1 LSB** at tt, ss_hot and ss_cold | model and schematic, run D |
-| sndr_model: SNDR at 12.1 MHz, slow-corner parameters (>= 46 dB) | **49.91 dB** (ss_hot), 49.94 dB (ss_cold) | model, run D (noise: kT/C only) |
-| sndr_model_40 (stretch, >= 45 dB) | **49.83 dB** (ss_cold), 49.85 dB (ss_hot) | model, run D |
-| logic_bench, logic_reset (0, 0) | **0 mismatches, 0 unknown bits** at 25 and 40 MS/s | logic, run D |
-| flow: violations, setup and hold slack, slow and fast, 5% derate | **0; +9.15 ns; +0.12 ns** | logic through the stock flow, run D |
+| conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | schematic, run F |
+| conv: code error at every corner (<= 2 LSB) | **1 LSB** at every corner | schematic, run F |
+| code11: stage codes of 11 (0) | **0** at every corner | schematic, run F |
+| power: supply power at typical, 25 MS/s (<= 17 mW) | **7.77 mW** (logic 0.15 mW more: 7.92 mW for the IP) | schematic, run F; logic from the flow |
+| residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **0.83 mV** worst (ss_cold sample 3) | schematic, run F |
+| core_residue: the same, the drawn stage's extraction, no mismatch (<= 2 mV) | **1.77 mV** worst (ss_cold); 0.32 tt, 1.01 ss_hot, 0.44 ff_cold | extracted, run F |
+| ota_pm: OTA loop phase margin (>= 60 deg) | **77.1 deg** worst (ff_cold); 80.8 tt, 89.5 ss_hot, 92.8 ss_cold | schematic, run F |
+| core_ota_pm: the same, extracted OTA, MDAC and comparators | **80.1 deg** worst (ff_cold); 82.9 tt, 89.9 ss_hot, 94.2 ss_cold | extracted, run F |
+| ota_pm_stage7: stage 7's loop with its own load (>= 60 deg) | **75.2 deg** worst (ff_cold); 78.9 tt, 86.8 ss_hot, 85.2 ss_cold | schematic, run F |
+| cmp_delay: decision at 2 mV overdrive, slow corners (<= 3 ns) | **0.68 ns** (ss_cold), 0.58 ns (ss_hot) | schematic, run F |
+| core_cmp_delay: the same, extracted comparator | **1.42 ns** (ss_cold), 1.02 ns (ss_hot) | extracted, run F |
+| cmp_offset: threshold error, 3 sigma of 30 samples (+/-60 mV) | **-30.4 / +27.5 mV** | schematic, run F |
+| startup: bias settling after the supply ramp (<= 5 us) | **0 us** at every corner | schematic, run F |
+| bsw_stress: worst device voltage of the bootstrapped switches (<= 1.95 V, the project's row) | **1.948 V** (ff_cold); 1.85 tt, 1.75 ss_hot, 1.76 ss_cold | schematic, run F |
+| model_agree: model against transistors, same 100 samples (<= 1 LSB) | **1 LSB** at tt, ss_hot and ss_cold | model and schematic, run F |
+| sndr_model: SNDR at 12.1 MHz, slow-corner parameters (>= 46 dB) | **49.91 dB** (ss_hot), 49.94 dB (ss_cold) | model, run F (noise: kT/C only) |
+| sndr_model_40 (stretch, >= 45 dB) | **49.83 dB** (ss_cold), 49.85 dB (ss_hot) | model, run F |
+| logic_bench, logic_reset (0, 0) | **0 mismatches, 0 unknown bits** at 25 and 40 MS/s | logic, run F |
+| flow: violations, setup and hold slack, slow and fast, 5% derate | **0; +9.15 ns; +0.12 ns** | logic through the stock flow, run F |
 
-Other figures of run D: the converter's transient took 1721, 1713 and 1862 s at tt, ss_hot and
-ss_cold with the other runs sharing the 8 cores, and over 2650 s at ff_cold; the held sample
-lags the input by 0.23, 0.37 and 0.36 ns at tt, ss_hot and ss_cold (lag_ns, a diagnostic fit;
-the rows' instant stays the 50% fall of p1e); the stage's output common mode sits within
-27.5 mV of 0.9 V at the end of amplification over the 40 mismatch runs, and within 11 mV without
-mismatch (cm_mv). The
-model's noise is the sampling networks' kT/C only, so its SNDR is near the ideal 49.96 dB and is
-not yet a noise figure.
+Other figures of run F: the converter's transient took 1474, 1501, 1600 and 2731 s at tt, ss_hot, ss_cold
+and ff_cold with the other runs sharing the 8 cores. The held sample lags the input by 0.23, 0.37, 0.36 and 0.15 ns
+(lag_ns, a diagnostic fit). The rows' instant stays the 50% fall of p1e. Without mismatch, the
+stage's output common mode sits within 11 mV of 0.9 V at the end of amplification (cm_mv). Over
+the 40 mismatch runs of run F it sat within 27.5 mV. The model's noise is only the sampling
+networks' kT/C, so its SNDR is near the ideal 49.96 dB and is not yet a noise figure.
 
-The drawn cells, from signoff's DRC, LVS and extraction (run D):
+The drawn cells, from signoff's DRC, LVS and extraction (run F):
 
 | Cell | Area (um2) | Wiring (fF) | DRC, LVS |
 |---|---|---|---|
@@ -124,7 +123,7 @@ Two commands, from the project's root:
   configuration in signoff/, whole. `.ci/run` calls it.
 
 Both install the Python packages that the project imports (requirements.txt) and draw the layout
-first. Other targets: `make layout` (build/layout/*.gds), `make logic`, `make flow`,
+first. Other targets: `make layout` (build/layout/*.gds), `make extracted` (the drawn cells' extraction, parallel fingers merged, build/merged/), `make logic`, `make flow`,
 `make conv-hand CORNER=ss_cold` (the whole converter outside signoff), and, outside CI,
 `make records` (benches that no row uses, doc/records.md) and `make crossings` (each block's
 shortest bench at the specification's crossing corners, doc/crossings.md, failures included).
