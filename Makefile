@@ -13,7 +13,7 @@ DRAWN   := ota mdac cmp stage
 # the whole converter at typical through signoff's runner, with its table
 all: conv
 
-conv: deps layout extracted
+conv: deps layout
 	signoff sim signoff/adc.toml conv --corner tt
 
 # ---- tests -----------------------------------------------------------------------
