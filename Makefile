@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
-DRAWN   := ota mdac cmp stage
+DRAWN   := ota mdac cmp stage mdac_bsw
 
 .PHONY: all conv test deps layout extracted pytest signoff logic flow conv-hand crossings records clean
 
@@ -13,7 +13,7 @@ DRAWN   := ota mdac cmp stage
 # the whole converter at typical through signoff's runner, with its table
 all: conv
 
-conv: deps layout
+conv: deps layout extracted
 	signoff sim signoff/adc.toml conv --corner tt
 
 # ---- tests -----------------------------------------------------------------------
@@ -25,7 +25,7 @@ deps:
 layout:
 	$(PYTHON) layout/core.py build/layout
 
-# Magic's extraction of the drawn cells, parallel fingers merged for the converter's benches
+# Magic's extraction of the drawn cells, parallel fingers merged: the converter's netlists
 extracted: layout
 	signoff extract signoff/core.toml $(DRAWN)
 	$(PYTHON) layout/merge.py --source build/extracted --target build/merged $(DRAWN)
@@ -54,10 +54,10 @@ conv-hand:
 	$(PYTHON) benches/conv.py --hand $(CORNER)
 
 # ---- records outside CI, written to doc/ -----------------------------------------
-crossings: deps layout
+crossings: deps layout extracted
 	$(PYTHON) benches/runs.py crossings
 
-records: deps layout
+records: deps layout extracted
 	$(PYTHON) benches/runs.py records
 
 clean:

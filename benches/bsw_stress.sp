@@ -4,7 +4,8 @@
 *------------------------------------------------------------------------------
 * Limit 1.95 V on |Vgs|, |Vgd| and |Vds|: SkyWater SKY130 PDK documentation, Device Details,
 * sections 1.8V NMOS FET, 1.8V low-VT NMOS FET and 1.8V PMOS FET, Spice Model Information
-* (Operating Voltages where SPICE models are valid).
+* (Operating Voltages where SPICE models are valid). The probes carry the extracted stage's
+* flat names (xs1.xmdac_xssp_g).
 
 .include $ROOT/ip/ota.spice
 .include $ROOT/ip/mdac.spice
@@ -49,9 +50,9 @@ XL1   o1p o1n s1c1 s1c0 vss link
 * Bench only, closed in the operating point alone: the OTA's common-mode control node is tied to
 * the level its switched-capacitor loop settles to (vbn plus the outputs' offset from the
 * references' mean), so the outputs start at their common mode instead of taking ten periods.
-Bcm   cmi  vss v = v(xs1.xota.vbn) + 0.5*(v(o1p) + v(o1n)) - 0.5*(v(refp) + v(refn))
+Bcm   cmi  vss v = v(xs1.xota_vbn) + 0.5*(v(o1p) + v(o1n)) - 0.5*(v(refp) + v(refn))
 Vcmi  scmi 0   pwl(0 1 1p 0)
-Scmi  xs1.xota.vctrl cmi scmi 0 swcmi
+Scmi  xs1.xota_vctrl cmi scmi 0 swcmi
 .model swcmi sw vt=0.5 vh=0.1 ron=10meg roff=1e15
 
 *---- loads --------------------------------------------------------------------
@@ -107,15 +108,15 @@ CWL1   l1   vss 100f
 .control
 option klu
 save vinp vinn o1p o1n refp p1 p1b p2 p2b vdd vss xs1.sp xs1.spb xs1.sn xs1.snb
-save xs1.xmdac.bsp xs1.xmdac.bfp xs1.xmdac.bsn xs1.xmdac.bfn
-save xs1.xmdac.xssp.g xs1.xmdac.xssp.t xs1.xmdac.xssp.x xs1.xmdac.xssp.p xs1.xmdac.xssp.m xs1.xmdac.xssp.n
-save xs1.xmdac.xsfp.g xs1.xmdac.xsfp.t xs1.xmdac.xsfp.x xs1.xmdac.xsfp.p xs1.xmdac.xsfp.m xs1.xmdac.xsfp.n
-save xs1.xmdac.xssn.g xs1.xmdac.xssn.t xs1.xmdac.xssn.x xs1.xmdac.xssn.p xs1.xmdac.xssn.m xs1.xmdac.xssn.n
-save xs1.xmdac.xsfn.g xs1.xmdac.xsfn.t xs1.xmdac.xsfn.x xs1.xmdac.xsfn.p xs1.xmdac.xsfn.m xs1.xmdac.xsfn.n
-save xs1.xmdac.xfbp.g xs1.xmdac.xfbp.t xs1.xmdac.xfbp.x xs1.xmdac.xfbp.p xs1.xmdac.xfbp.m xs1.xmdac.xfbp.n
-save xs1.xmdac.xfbn.g xs1.xmdac.xfbn.t xs1.xmdac.xfbn.x xs1.xmdac.xfbn.p xs1.xmdac.xfbn.m xs1.xmdac.xfbn.n
-save xs1.xmdac.xdpp.g xs1.xmdac.xdpp.t xs1.xmdac.xdpp.x xs1.xmdac.xdpp.p xs1.xmdac.xdpp.m xs1.xmdac.xdpp.n
-save xs1.xmdac.xdnn.g xs1.xmdac.xdnn.t xs1.xmdac.xdnn.x xs1.xmdac.xdnn.p xs1.xmdac.xdnn.m xs1.xmdac.xdnn.n
+save xs1.xmdac_bsp xs1.xmdac_bfp xs1.xmdac_bsn xs1.xmdac_bfn
+save xs1.xmdac_xssp_g xs1.xmdac_xssp_t xs1.xmdac_xssp_x xs1.xmdac_xssp_p xs1.xmdac_xssp_m xs1.xmdac_xssp_n
+save xs1.xmdac_xsfp_g xs1.xmdac_xsfp_t xs1.xmdac_xsfp_x xs1.xmdac_xsfp_p xs1.xmdac_xsfp_m xs1.xmdac_xsfp_n
+save xs1.xmdac_xssn_g xs1.xmdac_xssn_t xs1.xmdac_xssn_x xs1.xmdac_xssn_p xs1.xmdac_xssn_m xs1.xmdac_xssn_n
+save xs1.xmdac_xsfn_g xs1.xmdac_xsfn_t xs1.xmdac_xsfn_x xs1.xmdac_xsfn_p xs1.xmdac_xsfn_m xs1.xmdac_xsfn_n
+save xs1.xmdac_xfbp_g xs1.xmdac_xfbp_t xs1.xmdac_xfbp_x xs1.xmdac_xfbp_p xs1.xmdac_xfbp_m xs1.xmdac_xfbp_n
+save xs1.xmdac_xfbn_g xs1.xmdac_xfbn_t xs1.xmdac_xfbn_x xs1.xmdac_xfbn_p xs1.xmdac_xfbn_m xs1.xmdac_xfbn_n
+save xs1.xmdac_xdpp_g xs1.xmdac_xdpp_t xs1.xmdac_xdpp_x xs1.xmdac_xdpp_p xs1.xmdac_xdpp_m xs1.xmdac_xdpp_n
+save xs1.xmdac_xdnn_g xs1.xmdac_xdnn_t xs1.xmdac_xdnn_x xs1.xmdac_xdnn_p xs1.xmdac_xdnn_m xs1.xmdac_xdnn_n
 * The edges are tens of picoseconds long: 10 ps steps throughout. The first period, which starts
 * the switches from the operating point and brings every boost capacitor to its working charge,
 * is run but not kept, so the figures cover the second and third periods and the edges after them.
@@ -124,7 +125,7 @@ tran 10p 123n 40n 10p
 * switch instances and the nets on their ports
 set switches = ( xssp           xsfp           xssn           xsfn           xfbp           xfbn           xdpp           xdnn           )
 set anets    = ( vinp           vinp           vinn           vinn           o1p            o1n            refp           refp           )
-set bnets    = ( xs1.xmdac.bsp  xs1.xmdac.bfp  xs1.xmdac.bsn  xs1.xmdac.bfn  xs1.xmdac.bfp  xs1.xmdac.bfn  xs1.xmdac.bsp  xs1.xmdac.bsn  )
+set bnets    = ( xs1.xmdac_bsp  xs1.xmdac_bfp  xs1.xmdac_bsn  xs1.xmdac_bfn  xs1.xmdac_bfp  xs1.xmdac_bfn  xs1.xmdac_bsp  xs1.xmdac_bsn  )
 set psnets   = ( p1             p1             p1             p1             p2             p2             xs1.sp         xs1.sn         )
 set psbnets  = ( p1b            p1b            p1b            p1b            p2b            p2b            xs1.spb        xs1.snb        )
 set panets   = ( p2             p2             p2             p2             p1             p1             p1             p1             )
@@ -154,12 +155,12 @@ while k <= nswitches
   let ps = v($psnets[$&k])
   let psb = v($psbnets[$&k])
   let pa = v($panets[$&k])
-  let g = v(xs1.xmdac.{$sw}.g)
-  let t = v(xs1.xmdac.{$sw}.t)
-  let x = v(xs1.xmdac.{$sw}.x)
-  let p = v(xs1.xmdac.{$sw}.p)
-  let m = v(xs1.xmdac.{$sw}.m)
-  let n = v(xs1.xmdac.{$sw}.n)
+  let g = v(xs1.xmdac_{$sw}_g)
+  let t = v(xs1.xmdac_{$sw}_t)
+  let x = v(xs1.xmdac_{$sw}_x)
+  let p = v(xs1.xmdac_{$sw}_p)
+  let m = v(xs1.xmdac_{$sw}_m)
+  let n = v(xs1.xmdac_{$sw}_n)
   let swmax = 0
   set swworst = "none"
 

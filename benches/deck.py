@@ -2,9 +2,10 @@
 
 signoff hands a command bench two files: $SIGNOFF_HEADER (models, temperature, seed, vdd) and
 $SIGNOFF_NETLIST (the listed cells: schematic, or extracted once drawn). A plain deck of the project
-includes every block it uses with `.include $ROOT/ip/NAME.spice`; here the includes of listed cells
-are dropped (their netlist comes from signoff), the others are inlined, and the kit's standard
-cells that the inlined levels use but the cell netlist lacks are added from the kit.
+includes every block it uses with `.include $ROOT/ip/NAME.spice`; here an include is dropped when
+signoff's netlist defines the subcircuit NAME (an extracted cell is flat, so the file's other
+subcircuits are not needed), the others are inlined, and the kit's standard cells that the inlined
+levels use but the cell netlist lacks are added from the kit.
 
 By hand (no signoff), `hand_header(corner)` stands in for $SIGNOFF_HEADER with the same kit files
 that signoff loads (libs.tech/combined/continuous and the corner's files), no mismatch.
@@ -15,7 +16,6 @@ import re
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-CELLS = ("ota", "mdac", "cmp", "clkgen", "bias")
 
 # by-hand corners, as in signoff/adc.limits.toml: process, vdd, temperature, res and cap
 HAND_CORNERS = {
@@ -77,6 +77,7 @@ def compose(deck_path, header_text, netlist_text=None):
     title, body = lines[0], lines[1:]
     out_body = []
     inlined = []
+    given = {n.lower() for n in re.findall(r"^\.subckt\s+(\S+)", netlist_text or "", re.M | re.I)}
     for line in body:
         m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if not m:
@@ -84,7 +85,7 @@ def compose(deck_path, header_text, netlist_text=None):
             continue
         path = m.group(1).strip("'\"")
         name = os.path.splitext(os.path.basename(path))[0]
-        if netlist_text is not None and name in CELLS:
+        if name.lower() in given:
             continue                      # signoff's netlist carries this cell
         inlined.append(f"* --- {os.path.relpath(path, ROOT)} ---\n" + _read(path))
     cells_text = (netlist_text or "") + "\n" + "\n".join(inlined)

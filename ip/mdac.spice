@@ -35,10 +35,10 @@ XMP a cb b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} p
 * n falls with g and the drop from g to vss is shared by MNG1 and MNG2 (at most about 1.2 V each).
 * MPP pulls p to vdd once m is low, and t returns to vdd through MPT. MS is off about 0.2 ns after
 * ps starts to fall, inside the gap before pa.
-* Device voltages (bench bsw_stress, edges included): every gate-source, gate-drain and
-* drain-source voltage stays within vdd plus 20 mV, except on the devices that a phase drives
-* against a rail, which see that phase's overshoot: 34 mV from the clock generator, up to 56 mV
-* from the stage's DAC selects at 1.9 V, -20 C (MNK, MPK, MNG3 of the refp DAC switches).
+* Device voltages (bench bsw_stress on the drawn stage, edges included): the worst is MNG3's
+* drain-source voltage, m lifted over vdd by the boost of g and x: 1.85 V at tt, 1.94 V at
+* ff_cold (1.9 V). At ss, 1.9 V, -20 C the refp DAC switches' MNX sees 1.97 V gate-drain, as
+* the DAC selects overshoot the rails.
 * Gate to substrate reaches vin + V on MS, MNA, MNP2 and t on MNG1 (about 3.06 V at 1.9 V), and
 * the drain junctions on g, t and n are reverse-biased to the same level.
 * pfet bodies: MPP and MPK at vdd; MPT and MPG at t, in their own n-well (t is their source
@@ -87,8 +87,12 @@ XMNG3 m    psb  vss  vss sky130_fd_pr__nfet_01v8     W=6     L=0.15 ad=1.74  as=
 * 10 um also slows the DAC select's edge, so its inverter kicks the complement less past the rails
 XMNK  vdd  ps   m    vss sky130_fd_pr__nfet_01v8     W=10    L=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58
 * MPK holds m at vdd, so n and m take no charge from g while ps is high (without it V fell by
-* 0.1 V); 2 um keeps psb's kick into m small when psb rises
-XMPK  m    psb  vdd  vdd sky130_fd_pr__pfet_01v8     W=2     L=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* 0.1 V); 4 um, the widest the drawn cell holds, takes the boost's kick into m 11 mV lower
+XMPK  m    psb  vdd  vdd sky130_fd_pr__pfet_01v8     W=4     L=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* gate capacitance on m, about 25 fF while m is high: the boost of g and x couples into m through
+* the wiring and MNP1's channel; without it the drawn switch lifted m 66 to 76 mV over vdd at
+* ff_cold, and MNG3's drain-source voltage reached 1.98 V
+XMCM  vss  m    vss  vss sky130_fd_pr__nfet_01v8     W=16    L=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58
 .ends mdac_bsw
 
 .subckt mdac inp inn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab sp spb sn snb sz szb vdd vss

@@ -9,6 +9,7 @@ import sys
 import klayout.db as db
 
 import cmp
+import mdac_bsw
 import mdac
 import ota
 import prims
@@ -16,7 +17,7 @@ import stage
 
 # ---- cell modules --------------------------------------------------------------
 # Each module draws one cell: draw(layout) returns its top cell, named as the module.
-MODULES = [ota, mdac, cmp, stage]
+MODULES = [ota, mdac, cmp, stage, mdac_bsw]
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

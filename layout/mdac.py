@@ -252,13 +252,17 @@ BSW_DEVICES = [
     ("MNX",  "nfet_01v8",     2,     "x",   "pa",  "vss", "vss"),
     ("MPP",  "pfet_01v8",     0.5,   "p",   "m",   "vdd", "vdd"),
     ("MNP1", "nfet_01v8",     2,     "p",   "m",   "x",   "vss"),
+    ("MCM",  "nfet_01v8",     16,    "vss", "m",   "vss", "vss"),
     ("MNP2", "nfet_01v8",     1,     "p",   "g",   "x",   "vss"),
     ("MNG1", "nfet_01v8",     6,     "g",   "t",   "n",   "vss"),
     ("MNG2", "nfet_01v8",     6,     "n",   "vdd", "m",   "vss"),
     ("MNG3", "nfet_01v8",     6,     "m",   "psb", "vss", "vss"),
     ("MNK",  "nfet_01v8",     10,    "vdd", "ps",  "m",   "vss"),
-    ("MPK",  "pfet_01v8",     2,     "m",   "psb", "vdd", "vdd"),
+    ("MPK",  "pfet_01v8",     4,     "m",   "psb", "vdd", "vdd"),
 ]
+
+# the widest switch (its MS in um), which sets every switch's width
+BSW_WMS_MAX = 16
 
 # nfets drawn right of the wells in a p-ring of their own, as the lower row has
 # no room left; their source and drain nets already run in the wells' region
@@ -401,7 +405,11 @@ def draw_bsw(layout, wms):
     gaps = [IMPLANT_GAP if prims.MODELS[a.model]["lvt"] != prims.MODELS[b.model]["lvt"] else DEVICE_GAP
             for a, b in zip(nmos, nmos[1:])]
     row = sum(d.length for d in nmos) + sum(gaps)
-    width = max(slots_right + 0.13 + DEVICE_GAP + row + TAP_GAP + RING, wells_right, upper_right)
+    # every switch as wide as the widest, so that the column's cells line up
+    ms = next(d for d in nmos if d.name == "MS")
+    widest = Device(ms.name, ms.model, BSW_WMS_MAX, ms.drain, ms.gate, ms.source, ms.body)
+    row_widest = row - ms.length + widest.length
+    width = max(slots_right + 0.13 + DEVICE_GAP + row_widest + TAP_GAP + RING, wells_right, upper_right)
     x = width - TAP_GAP - RING - row
     for device, gap in zip(nmos, gaps + [0]):
         device.mos = prims.mosfet(cell, device.model, device.w, L, x=x, y=n_top - device.w, nf=device.fingers,
@@ -583,7 +591,7 @@ COLUMN = [
     ("XDPP", 4,  "refp", "bsp", ("sp", "spb", "ps")),
     ("XFBP", 4,  "outp", "bfp", ("pa", "pab", "ps")),
 ]
-COLUMN_X = -37.45
+COLUMN_X = -39.42
 # keeps every b join clear of the bottom-plate tracks
 COLUMN_BOTTOM = -23.5
 B_JOIN = -21.3
@@ -591,8 +599,9 @@ B_JOIN = -21.3
 # signal lines left of the column, from the cells' origin
 SIGNAL_X = {"in": -1.5, "out": -2.0, "refp": -2.5}
 
-# rails, outermost first
-RAILS = ["vss", "vdd", "ps", "psb", "pa", "pab", "sp", "spb"]
+# rails, outermost first; the DAC select and its complement keep a supply rail
+# between them, or the one's edge kicks the other past the rails
+RAILS = ["ps", "psb", "pa", "pab", "vss", "sp", "vdd", "spb"]
 RAIL_PITCH = 0.5
 RAIL_WIDTH = 0.3
 RAIL_INNER = -3.1
@@ -612,7 +621,8 @@ GATE_TOP = -17.0
 
 # lines under the gate row, top to bottom, then the bus
 LINES = {"bs": -23.8, "refn": -24.3, "vcmi": -24.8, "out": -25.3, "refp": -25.8}
-BUS = ["szb", "sz", "snb", "sn", "spb", "sp", "pab", "pa", "psb", "ps", "vdd", "vss"]
+# no select runs beside its complement or beside a select of the other side
+BUS = ["snb", "sz", "spb", "vdd", "sp", "szb", "sn", "vss", "pab", "pa", "psb", "ps"]
 BUS_TOP = -26.5
 
 # summing-node gates over the array: name, wn = wp, a, b, mirrored, left edge
@@ -699,6 +709,7 @@ def draw_column(cell, switches, side, plate_ends):
         y0 = COLUMN_BOTTOM + (len(COLUMN) - 1 - i) * CELL_PITCH
         port = place(cell, block, x0, y0, mirror=side > 0)
         assert COLUMN_X + block.width < B_JOIN - 0.3, "the switch reaches into the channel"
+        assert COLUMN_X + block.ports["b"][0] <= B_JOIN + 0.01, "the switch's b port reaches into the channel"
 
         # one psdm up to the switch above, whose ring is closer than the psdm spacing
         if i and block.implant is not None:

@@ -324,8 +324,10 @@ def draw_mdac_left(cell, mdac_cell, spines, labels):
         taken.append(y)
         hline(cell, y, rail_end(net) + 0.3, spines.tap(cell, net, y))
 
-    # vss on met1 onto the outermost rail
-    hline(cell, MDAC_VSS_Y, spines.tap(cell, "vss", MDAC_VSS_Y, "met1"), mdac.rail_x(-1, "vss"), "met1", 0.5)
+    # vss on met2 over the clock rails, down onto its own rail
+    x = mdac.rail_x(-1, "vss")
+    hline(cell, MDAC_VSS_Y, spines.tap(cell, "vss", MDAC_VSS_Y), x, "met2", 0.5)
+    via(cell, x, MDAC_VSS_Y, "met1", "met2", "v")
 
     # refp on its switch's stub; inp and inn out past the spines
     y = max(stubs[line_end("refp")])

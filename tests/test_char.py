@@ -46,5 +46,23 @@ XCSN1 sumn bsn sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 .ends mdac
 """
     assert char.array_capacitance(text) == pytest.approx(2 * 2e-15 * 6.12 * 6.12, rel=1e-9)
+
+
+def test_array_capacitance_extracted_order():
+    # Magic writes l before w; a unit with m=2 counts twice, one on sumn not at all
+    text = """.subckt mdac inp inn sump sumn
+X20 sump bsp sky130_fd_pr__cap_mim_m3_1 l=5.97 w=5.97
+X25 sump bfp sky130_fd_pr__cap_mim_m3_1 l=2.97 w=5.97 m=2
+X26 sumn bfn sky130_fd_pr__cap_mim_m3_1 l=5.97 w=5.97
+.ends
+"""
+    expected = 2e-15 * (6.12 * 6.12 + 2 * 6.12 * 3.12)
+    assert char.array_capacitance(text) == pytest.approx(expected, rel=1e-9)
+
+
+def test_array_capacitance_garbled_unit_fails():
+    text = ".subckt mdac sump\nX1 sump bsp sky130_fd_pr__cap_mim_m3_1 l=5.97\n.ends\n"
+    with pytest.raises(MeasureError):
+        char.array_capacitance(text)
     with pytest.raises(MeasureError):
         char.array_capacitance(".subckt ota a b\n.ends\n")

@@ -67,9 +67,19 @@ def array_capacitance(netlist_text):
     if not m:
         raise MeasureError("no mdac subcircuit in the netlist")
     c = 0.0
-    for w, l in re.findall(r"^x\S*\s+sump\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)",
-                           m.group(0), re.M | re.I):
-        c += MIM_F_PER_UM2 * (float(w) + MIM_DW_UM) * (float(l) + MIM_DW_UM)
+    for line in m.group(0).lower().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].startswith("x") or fields[1] != "sump" \
+                or fields[3] != "sky130_fd_pr__cap_mim_m3_1":
+            continue
+        # w, l and m in any order (the schematic writes w first, Magic l)
+        params = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+        try:
+            w, l = float(params["w"]), float(params["l"])
+            count = float(params.get("m", 1))
+        except (KeyError, ValueError) as e:
+            raise MeasureError(f"MIM unit without a readable w, l or m: {line}") from e
+        c += count * MIM_F_PER_UM2 * (w + MIM_DW_UM) * (l + MIM_DW_UM)
     if c <= 0:
         raise MeasureError("no MIM unit on sump in the mdac subcircuit")
     return c
