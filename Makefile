@@ -7,13 +7,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 DRAWN   := ota mdac cmp stage mdac_bsw
 
-.PHONY: all conv test deps layout extracted pytest signoff logic flow conv-hand crossings records clean
+.PHONY: all conv test deps layout extracted pytest signoff logic flow conv-hand crossings records model-records clean
 
 # ---- main job ------------------------------------------------------------------
 # the whole converter at typical through signoff's runner, with its table
 all: conv
 
-conv: deps layout extracted
+conv: deps layout
 	signoff sim signoff/adc.toml conv --corner tt
 
 # ---- tests -----------------------------------------------------------------------
@@ -25,7 +25,7 @@ deps:
 layout:
 	$(PYTHON) layout/core.py build/layout
 
-# Magic's extraction of the drawn cells, parallel fingers merged: the converter's netlists
+# Magic's extraction of the drawn cells, parallel fingers merged (the converter on the extraction)
 extracted: layout
 	signoff extract signoff/core.toml $(DRAWN)
 	$(PYTHON) layout/merge.py --source build/extracted --target build/merged $(DRAWN)
@@ -54,11 +54,15 @@ conv-hand:
 	$(PYTHON) benches/conv.py --hand $(CORNER)
 
 # ---- records outside CI, written to doc/ -----------------------------------------
-crossings: deps layout extracted
+crossings: deps layout
 	$(PYTHON) benches/runs.py crossings
 
-records: deps layout extracted
+records: deps layout
 	$(PYTHON) benches/runs.py records
+
+# the model's code density, frequency sweep and over-range at the four corners, doc/model-records.md
+model-records: deps layout
+	$(PYTHON) benches/model_records.py
 
 clean:
 	rm -rf build spec

@@ -1,33 +1,41 @@
-clkgen bench: non-overlap gaps, early-phase lead, latch-clock delays, edges and power
-* The clock generator with its real loads: 1.0 pF on each of the eight phase nets (seven stages
-* of transmission-gate gates and wiring), 0.2 pF on l1 and l2 (eight comparators), 0.05 pF on
-* dclk. clk from a 50 ohm source with 200 ps edges, 25 MHz. Supply {vdd} of the corner.
-* Times are read in the second period; all figures in ns (power in mW).
+* bilby-range clkgen: non-overlap gaps, early-phase lead, latch-clock delays, edges and power
+*------------------------------------------------------------------------------
+* clkgen.sp  Clock generator gaps, edges and power at its loads
+*------------------------------------------------------------------------------
+* Times are read in the second period, in ns; power in mW.
 .include $ROOT/ip/clkgen.spice
 
-Vdd vdd 0 {vdd}
-Vck clks 0 PULSE(0 {vdd} 5n 200p 200p 19.8n 40n)
-Rck clks clk 50
+*---- supply and clock --------------------------------------------------------
+* 25 MHz from 50 ohm, 200 ps edges
+Vdd  vdd  0 {vdd}
+Vck  clks 0 PULSE(0 {vdd} 5n 200p 200p 19.8n 40n)
+Rck  clks clk 50
 Xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 dclk vdd 0 clkgen
 
-Cp1 p1 0 1.0p
-Cp1b p1b 0 1.0p
-Cp1e p1e 0 1.0p
+*---- loads -------------------------------------------------------------------
+* seven stages a phase net, eight comparators a latch clock
+Cp1   p1   0 1.0p
+Cp1b  p1b  0 1.0p
+Cp1e  p1e  0 1.0p
 Cp1eb p1eb 0 1.0p
-Cp2 p2 0 1.0p
-Cp2b p2b 0 1.0p
-Cp2e p2e 0 1.0p
+Cp2   p2   0 1.0p
+Cp2b  p2b  0 1.0p
+Cp2e  p2e  0 1.0p
 Cp2eb p2eb 0 1.0p
-Cl1 l1 0 0.2p
-Cl2 l2 0 0.2p
+Cl1   l1   0 0.2p
+Cl2   l2   0 0.2p
 Cdclk dclk 0 0.05p
-* bench-only reference levels for the crossings: 50%, 10% and 90% of the supply
+
+*---- crossing levels ---------------------------------------------------------
+* 50%, 10% and 90% of the supply
 Evh  vh  0 vdd 0 0.5
 Ev10 v10 0 vdd 0 0.1
 Ev90 v90 0 vdd 0 0.9
 
+*---- analysis ----------------------------------------------------------------
 .tran 20p 90n
 
+*---- edges -------------------------------------------------------------------
 * phase 1 starts after clk rises at 45 ns; phase 2 ends there
 .meas tran t1r when v(p1)=v(vh) rise=1 td=44n
 .meas tran t1bf when v(p1b)=v(vh) fall=1 td=44n
@@ -49,6 +57,8 @@ Ev90 v90 0 vdd 0 0.9
 .meas tran t2ebf when v(p2eb)=v(vh) fall=1 td=64n
 .meas tran tl1r when v(l1)=v(vh) rise=1 td=64n
 .meas tran t2f3 when v(p2)=v(vh) fall=1 td=84n
+
+*---- figures -----------------------------------------------------------------
 * gap: from the later of (true falls, complement rises) of the ending phase to the earlier of
 * (true rises, complement falls) of the starting phase
 .meas tran gap12_ns param='(min(t2r,t2bf)-max(t1f,t1br))*1e9'
@@ -69,7 +79,9 @@ Ev90 v90 0 vdd 0 0.9
 * phase widths
 .meas tran p1_width_ns param='(t1f-t1r)*1e9'
 .meas tran p2_width_ns param='(t2f3-t2r)*1e9'
-* 10-90 % edges of every driven output, second period
+
+*---- 10-90% edges ------------------------------------------------------------
+* every driven output, second period
 .meas tran tr_p1 trig v(p1) val='0.1*vdd' rise=1 td=44n targ v(p1) val='0.9*vdd' rise=1 td=44n
 .meas tran tf_p1 trig v(p1) val='0.9*vdd' fall=1 td=64n targ v(p1) val='0.1*vdd' fall=1 td=64n
 .meas tran tr_p1b trig v(p1b) val='0.1*vdd' rise=1 td=64n targ v(p1b) val='0.9*vdd' rise=1 td=64n
@@ -92,7 +104,9 @@ Ev90 v90 0 vdd 0 0.9
 .meas tran tf_l2 trig v(l2) val='0.9*vdd' fall=1 td=64n targ v(l2) val='0.1*vdd' fall=1 td=64n
 .meas tran edge_phase_ns param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(tr_p1,tf_p1),tr_p1b),tf_p1b),tr_p1e),tf_p1e),tr_p1eb),tf_p1eb),tr_p2),tf_p2),tr_p2b),tf_p2b),tr_p2e),tf_p2e),tr_p2eb),tf_p2eb)*1e9'
 .meas tran edge_latch_ns param='max(max(max(tr_l1,tf_l1),tr_l2),tf_l2)*1e9'
-* supply power over one whole period (loads included: the phase nets are charged from vdd)
+
+*---- power -------------------------------------------------------------------
+* one whole period, loads included: the phase nets are charged from vdd
 .meas tran idd_avg avg i(Vdd) from=45n to=85n
 .meas tran clkgen_pw_mw param='-idd_avg*vdd*1e3'
 

@@ -1,15 +1,7 @@
-"""Compose a runnable ngspice deck for a command bench (conv, and the model's characterization).
+# ------------------------------------------------------------------------------
+# deck.py  Runnable ngspice decks for command benches
+# ------------------------------------------------------------------------------
 
-signoff hands a command bench two files: $SIGNOFF_HEADER (models, temperature, seed, vdd) and
-$SIGNOFF_NETLIST (the listed cells: schematic, or extracted once drawn). A plain deck of the project
-includes every block it uses with `.include $ROOT/ip/NAME.spice`; here an include is dropped when
-signoff's netlist defines the subcircuit NAME (an extracted cell is flat, so the file's other
-subcircuits are not needed), the others are inlined, and the kit's standard cells that the inlined
-levels use but the cell netlist lacks are added from the kit.
-
-By hand (no signoff), `hand_header(corner)` stands in for $SIGNOFF_HEADER with the same kit files
-that signoff loads (libs.tech/combined/continuous and the corner's files), no mismatch.
-"""
 import os
 import re
 
@@ -17,7 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-# by-hand corners, as in signoff/adc.limits.toml: process, vdd, temperature, res and cap
+# ---- corners by hand ---------------------------------------------------------
+# as in signoff/adc.limits.toml: process, vdd, temperature, res and cap
 HAND_CORNERS = {
     "tt": ("tt", 1.8, 27, "typical"),
     "ss_hot": ("ss", 1.7, 85, "high"),
@@ -31,7 +24,7 @@ class DeckError(Exception):
 
 
 def hand_header(corner):
-    """A header for a run by hand: the kit's combined library at a process corner."""
+    """Stand-in for $SIGNOFF_HEADER: the kit files signoff loads at a corner, no mismatch."""
     if corner not in HAND_CORNERS:
         raise DeckError(f"unknown corner {corner!r}")
     process, vdd, temp, rc = HAND_CORNERS[corner]
@@ -51,6 +44,7 @@ def hand_header(corner):
     return "\n".join(lines) + "\n", vdd
 
 
+# ---- composition -------------------------------------------------------------
 def _read(path):
     try:
         with open(path) as f:
@@ -68,16 +62,15 @@ def _kit_subckts():
 
 
 def compose(deck_path, header_text, netlist_text=None):
-    """Deck text with models first, then the cells, then the deck's own lines.
-
-    netlist_text None: a run by hand, every project include is inlined from ip/.
-    """
+    """Models, cells and the deck's own lines; with netlist_text None every include is inlined."""
     deck = _read(deck_path).replace("$ROOT", ROOT)
     lines = deck.splitlines()
     title, body = lines[0], lines[1:]
     out_body = []
     inlined = []
     given = {n.lower() for n in re.findall(r"^\.subckt\s+(\S+)", netlist_text or "", re.M | re.I)}
+    # an include whose cell signoff's netlist defines is dropped (an extracted cell is flat),
+    # the others are inlined
     for line in body:
         m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if not m:
@@ -89,6 +82,8 @@ def compose(deck_path, header_text, netlist_text=None):
             continue                      # signoff's netlist carries this cell
         inlined.append(f"* --- {os.path.relpath(path, ROOT)} ---\n" + _read(path))
     cells_text = (netlist_text or "") + "\n" + "\n".join(inlined)
+
+    # kit cells that the inlined levels use but the cell netlist lacks
     defined = {n.lower() for n in re.findall(r"^\.subckt\s+(\S+)", cells_text, re.M | re.I)}
     used = {n.lower() for n in re.findall(r"\b(sky130_fd_sc_hd__\w+)", cells_text + "\n".join(out_body))}
     missing = sorted(used - defined)

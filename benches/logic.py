@@ -1,12 +1,8 @@
-"""Logic bench (command bench): the self-checking Icarus bench of the correction logic.
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic.py  Self-checking Icarus bench of the correction logic
+# ------------------------------------------------------------------------------
 
-Compiles rtl/bilby_correct.sv with benches/logic_tb.sv, runs it at 25 MS/s (40 ns) and at the
-stretch rate's 40 MS/s (25 ns; design review R11), and prints the sums:
-    failures = N         mismatches against the bench's reference, plus one for a run that
-                         did not report
-    reset_unknowns = N   output bits unknown during or after reset
-Exits non-zero when a tool is missing, a run fails, or a line is not found.
-"""
 import os
 import re
 import subprocess
@@ -16,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def run_once(vvp, period_ns, tdec_ns):
+    """One vvp run at a clock period; its checked, failures and reset_unknowns counts."""
     out = subprocess.run(["vvp", "-n", vvp, f"+period_ns={period_ns}", f"+tdec_ns={tdec_ns}"],
                          capture_output=True, text=True, timeout=300)
     sys.stdout.write(out.stdout)
@@ -36,6 +33,8 @@ def main():
     work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
     os.makedirs(work, exist_ok=True)
     vvp = os.path.join(work, "logic_tb.vvp")
+
+    # compile
     comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", vvp,
                            os.path.join(ROOT, "rtl", "bilby_correct.sv"),
                            os.path.join(ROOT, "benches", "logic_tb.sv")],
@@ -43,7 +42,12 @@ def main():
     sys.stdout.write(comp.stdout + comp.stderr)
     if comp.returncode != 0:
         sys.exit("logic: iverilog failed")
+
+    # 25 MS/s and the stretch rate's 40 MS/s
     runs = [run_once(vvp, 40, 3), run_once(vvp, 25, 3)]
+
+    # sums over both runs: mismatches against the bench's reference (plus one for a run that did
+    # not report), and output bits unknown during or after reset
     print(f"failures = {sum(r['failures'] for r in runs)}")
     print(f"reset_unknowns = {sum(r['reset_unknowns'] for r in runs)}")
 

@@ -1,16 +1,6 @@
-// bilby-range: self-checking bench of the correction logic (rtl/bilby_correct.sv).
-//
-// Stimulus follows the converter's timing (architecture, Timing): sample n starts at n*T (rising
-// dclk, start of p1); stage k (1..7) and the final comparator (k = 8) decide sample n at
-// (2n + k) * T/2 + TDEC, i.e. early in the half period after their own, and hold the code for a
-// whole period. The reference is the specification's formula d = sum (D_k+1) 2^(7-k) + c8, expected
-// LATENCY periods after the sample starts; it is read half a period later.
-//
-// Cases: directed codes (all low, all high, every carry chain), then random legal codes, then a few
-// words carrying the illegal code 11 (the sum must saturate at 255, never wrap).
-// Reset test: rst_n low from time 0 with unknown codes on c; every output bit must be known during
-// reset and on every cycle after it. Prints `failures = N` and `reset_unknowns = N`.
-// Plusargs: +period_ns=40 (25 MS/s) or 25 (40 MS/s); +tdec_ns=3 (decision delay after a phase edge).
+// -----------------------------------------------------------------------------
+// logic_tb.sv  Self-checking bench of the correction logic
+// -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
@@ -29,6 +19,7 @@ module logic_tb;
 
   bilby_correct dut (.clk(clk), .rst_n(rst_n), .c(c), .d(d));
 
+  // ---- stimulus and reference ------------------------------------------------
   // codes[n][k-1] for stages k = 1..7 (2 bits), bit8[n] the final bit
   logic [1:0] codes [N][7];
   logic       bit8  [N];
@@ -37,6 +28,7 @@ module logic_tb;
   int reset_unknowns = 0;
   int checked = 0;
 
+  // d = sum (D_k + 1) 2^(7-k) + c8, saturated at 255
   function automatic int ref_word(input int n);
     int s = 0;
     for (int k = 1; k <= 7; k++) s += codes[n][k-1] * (1 << (7 - k));
@@ -47,8 +39,10 @@ module logic_tb;
   initial begin
     int seed;
     seed = 20261222;
+    // clock period and decision delay after a phase edge, ns
     if (!$value$plusargs("period_ns=%f", period_ns)) period_ns = 40.0;
     if (!$value$plusargs("tdec_ns=%f", tdec_ns)) tdec_ns = 3.0;
+
     // directed words: all low, all high, and carries rippling from every position
     for (int n = 0; n < NDIR; n++) begin
       for (int k = 0; k < 7; k++) codes[n][k] = 2'b00;
@@ -62,11 +56,14 @@ module logic_tb;
       for (int k = 0; k < 7; k++) codes[m][k] = (k < (m - 3) % 7) ? 2'b01 : 2'b10;
       bit8[m] = m[0];
     end
+
+    // random legal codes
     for (int n = NDIR; n < NDIR + NRAND; n++) begin
       for (int k = 0; k < 7; k++) codes[n][k] = 2'($urandom(seed) % 3);
       bit8[n] = 1'($urandom(seed) % 2);
       seed = seed + 1;
     end
+
     for (int n = NDIR + NRAND; n < N; n++) begin         // illegal 11 codes: saturate
       for (int k = 0; k < 7; k++) codes[n][k] = (k == n % 7) ? 2'b11 : 2'b10;
       bit8[n] = 1'b1;
@@ -74,6 +71,7 @@ module logic_tb;
     for (int n = 0; n < N; n++) expect_d[n] = ref_word(n);
   end
 
+  // ---- clock and codes -------------------------------------------------------
   // clock: rising edge at n*T
   initial begin
     #0.001;
@@ -85,7 +83,8 @@ module logic_tb;
     end
   end
 
-  // codes: unknown until reset is released; then stage k shows sample n from (2n+k)*T/2 + TDEC
+  // codes: unknown until reset is released; then stage k (k = 8 the final bit) shows sample n
+  // from (2n+k)*T/2 + TDEC for a whole period
   initial begin
     c = 'x;
     #(3.0 * period_ns);
@@ -108,6 +107,7 @@ module logic_tb;
     rst_n = 1'b1;
   end
 
+  // ---- checks ----------------------------------------------------------------
   // every output bit known during reset and after it, read mid-period
   initial begin
     #(period_ns / 2.0);

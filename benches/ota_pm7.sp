@@ -16,70 +16,71 @@
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 
-* references 1.15 V and 0.65 V through 10 ohm each
-Vrp srefp 0 1.15
-Vrn srefn 0 0.65
-Rrp srefp refp 10
-Rrn srefn refn 10
-* vcmi stands for the bias block's decoupled output (10 ohm)
+* references
+Vrp  srefp 0 1.15
+Vrn  srefn 0 0.65
+Rrp  srefp refp 10
+Rrn  srefn refn 10
+* vcmi, decoupled
 Vcmi svcmi 0 0.9
 Rcmi svcmi vcmi 10
-* the bias block sinks 10 uA from each OTA's ib pin (ideal sinks stand for its NMOS mirrors)
-Iib ib vss 10u
-* previous stage's output, zero differential at 0.9 V, through 100 ohm a side
-Vin sin 0 0.9
-Rinp sin vinp 100
-Rinn sin vinn 100
+* bias sinks
+Iib  ib vss 10u
+* previous stage at 0.9 V
+Vin  sin   0 0.9
+Rinp sin   vinp 100
+Rinn sin   vinn 100
 
 *---- this stage's phases -----------------------------------------------------
-* 50 ohm, 200 ps edges; at t = 0, and so in .op and .ac, in amplification
+* 50 ohm, 200 ps edges; in amplification at t = 0, and so in .op and .ac
 * pa (and sz, DAC code 0) high 19.4 ns; ps 18.8 ns; pse falls 0.5 ns before ps; 0.7 ns gaps
-Vpa spa 0 pulse({vdd} 0 19n 0.2n 0.2n 20.2n {tper})
-Vpab spab 0 pulse(0 {vdd} 19n 0.2n 0.2n 20.2n {tper})
-* pae: the early amplification phase, falls 0.5 ns before pa
-Vpae spae 0 pulse({vdd} 0 18.5n 0.2n 0.2n 20.7n {tper})
+Vpa   spa   0 pulse({vdd} 0 19n 0.2n 0.2n 20.2n {tper})
+Vpab  spab  0 pulse(0 {vdd} 19n 0.2n 0.2n 20.2n {tper})
+* early amplification phase
+Vpae  spae  0 pulse({vdd} 0 18.5n 0.2n 0.2n 20.7n {tper})
 Vpaeb spaeb 0 pulse(0 {vdd} 18.5n 0.2n 0.2n 20.7n {tper})
-Vsz ssz 0 pulse({vdd} 0 19n 0.2n 0.2n 20.2n {tper})
-Vszb sszb 0 pulse(0 {vdd} 19n 0.2n 0.2n 20.2n {tper})
-Vps sps 0 pulse(0 {vdd} 19.5n 0.2n 0.2n 18.8n {tper})
-Vpsb spsb 0 pulse({vdd} 0 19.5n 0.2n 0.2n 18.8n {tper})
-Vpe spe 0 pulse(0 {vdd} 19.5n 0.2n 0.2n 18.3n {tper})
-Vpeb speb 0 pulse({vdd} 0 19.5n 0.2n 0.2n 18.3n {tper})
-Rpa spa pa 50
-Rpab spab pab 50
-Rpae spae pae 50
+Vsz   ssz   0 pulse({vdd} 0 19n 0.2n 0.2n 20.2n {tper})
+Vszb  sszb  0 pulse(0 {vdd} 19n 0.2n 0.2n 20.2n {tper})
+Vps   sps   0 pulse(0 {vdd} 19.5n 0.2n 0.2n 18.8n {tper})
+Vpsb  spsb  0 pulse({vdd} 0 19.5n 0.2n 0.2n 18.8n {tper})
+Vpe   spe   0 pulse(0 {vdd} 19.5n 0.2n 0.2n 18.3n {tper})
+Vpeb  speb  0 pulse({vdd} 0 19.5n 0.2n 0.2n 18.3n {tper})
+Rpa   spa   pa   50
+Rpab  spab  pab  50
+Rpae  spae  pae  50
 Rpaeb spaeb paeb 50
-Rsz ssz sz 50
-Rszb sszb szb 50
-Rps sps ps 50
-Rpsb spsb psb 50
-Rpe spe pse 50
-Rpeb speb pseb 50
+Rsz   ssz   sz   50
+Rszb  sszb  szb  50
+Rps   sps   ps   50
+Rpsb  spsb  psb  50
+Rpe   spe   pse  50
+Rpeb  speb  pseb 50
+
 *---- next stage's phases -----------------------------------------------------
-* held in its sampling phase; DAC selects of both stages off
+* sampling, DAC selects off
 Vhi shi 0 {vdd}
 Rhi shi hi 50
 Rlo vss lo 50
 
 *---- this stage --------------------------------------------------------------
-* MDAC in amplification (code 0) and OTA, the loop broken at the OTA outputs
+* MDAC, OTA and loop break
 XMDAC vinp vinn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab lo hi lo hi sz szb vdd vss mdac
-XOTA sumn sump oap oan refp refn ib ps psb pae paeb vdd vss ota
-Vbkp outp oap dc 0 ac 0
-Vbkn outn oan dc 0 ac 0
-Ibkp vss outp dc 0 ac 0
-Ibkn vss outn dc 0 ac 0
-* wire estimates (stage.spice): summing nodes 10 fF, outputs 150 fF to the next stage
-CWSP sump vss 10f
-CWSN sumn vss 10f
-* this network has no code lines: their wire estimates go to vss, as a floating node breaks the .op
-XLNK outp outn vss vss vss link
+XOTA  sumn sump oap oan refp refn ib ps psb pae paeb vdd vss ota
+Vbkp  outp oap dc 0 ac 0
+Vbkn  outn oan dc 0 ac 0
+Ibkp  vss outp dc 0 ac 0
+Ibkn  vss outn dc 0 ac 0
+* wire estimates
+CWSP  sump vss 10f
+CWSN  sumn vss 10f
+* code-line estimates to vss: a floating node breaks the .op
+XLNK  outp outn vss vss vss link
 
 *---- load --------------------------------------------------------------------
-* stage 7 drives only the final comparator (thp = thn = vcmi) sampling, and the ---
-* converter core's dummy load of nine 75 fF MIM units a side (ip/adc_core.spice)
+* final comparator, sampling
 XCMP8 outp outn vcmi vcmi vcmi hi lo hi lo lo hi lo q8 qb8 d8 vdd vss cmp
 .nodeset v(q8)=0 v(qb8)={vdd}
+* the core's dummy load
 XDLp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
@@ -100,26 +101,25 @@ XDLn8 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn9 outn vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
 *---- boost stand-in for .op --------------------------------------------------
-* A .op cannot charge a boost capacitor, so a bootstrapped switch would sit at its unboosted gate
-* level (about vdd - 2 Vt) and read kilohms in the .ac runs. Each closed one gets its gate held at
-* its input plus 0.9 vdd (its measured gate drive) through 1 ohm for the .op and .ac runs; before
-* the check's transient the 1 ohm is altered to 1e15 ohm, so that the transient runs the real boost.
-* Each gate is reached by its schematic name (x.g) and its extracted one (x_g); the other name is
-* a node of its own that nothing else touches.
-Vbf1 bf1 outp {0.9*vdd}
-Rbf1 bf1 xmdac.xfbp.g 1
+* A .op cannot charge a boost capacitor. Each closed bootstrapped switch gets its gate held at its
+* input plus 0.9 vdd through 1 ohm for the .op and .ac runs, and 1e15 ohm for the transient.
+* each gate by its schematic name (x.g) and its extracted one (x_g)
+Vbf1  bf1 outp {0.9*vdd}
+Rbf1  bf1 xmdac.xfbp.g 1
 Rbf1x bf1 xmdac.xfbp_g 1
-Vbf2 bf2 outn {0.9*vdd}
-Rbf2 bf2 xmdac.xfbn.g 1
+Vbf2  bf2 outn {0.9*vdd}
+Rbf2  bf2 xmdac.xfbn.g 1
 Rbf2x bf2 xmdac.xfbn_g 1
 
 *---- DC paths for .op --------------------------------------------------------
-RDCP sump outp 10meg
-RDCN sumn outn 10meg
-Bcm cm vss v = v(xota.vbn) + 0.5*(v(oap) + v(oan)) - 0.5*(v(refp) + v(refn))
-RDCC xota.vctrl cm 10meg
-* ac ground for the control node in the common-mode open-loop run (1 aF otherwise)
-CVG xota.vctrl vss 1e-18
+* Summing nodes and control node touch only capacitors and open switches: 10 Mohm bench-only paths
+* set their .op (across each Cf, and vctrl to v(vbn) + output CM - (refp + refn)/2).
+RDCP sump       outp 10meg
+RDCN sumn       outn 10meg
+Bcm  cm vss v = v(xota.vbn) + 0.5*(v(oap) + v(oan)) - 0.5*(v(refp) + v(refn))
+RDCC xota.vctrl cm   10meg
+* control node's ac ground, common-mode run
+CVG  xota.vctrl vss 1e-18
 
 .control
 set units=degrees
@@ -131,6 +131,9 @@ let ocm_op = 0.5*(v(oap) + v(oan))
 let ctl_op = v(xota.vctrl)
 
 *---- differential loop gain, Tian's method -----------------------------------
+* loop broken at the OTA outputs, a series source and a shunt source a side
+*   Tv = (1 - v1)/v1, Ti = i2/(1 - i2), T = (Tv Ti - 1)/(Tv + Ti + 2)
+* pm_deg is 180 + phase(T) where |T| = 1; a0_db is the OTA's own gain in place at 1 kHz
 alter vbkp acmag = 1
 alter vbkn acmag = -1
 ac dec 20 1k 10g
@@ -157,6 +160,8 @@ set ugf_s = "$&ugf_mhz"
 set a0_s = "$&a0_mid"
 
 *---- common-mode loop --------------------------------------------------------
+* The loop closes inside the OTA: T_cm = Zo/Zc - 1 from the outputs' common-mode impedance with
+* the control node free (Zc) and at ac ground by 1 uF (Zo).
 alter ibkp acmag = 1
 alter ibkn acmag = 1
 ac dec 20 1k 10g
@@ -176,6 +181,7 @@ alter ibkp acmag = 0
 alter ibkn acmag = 0
 
 *---- gain at the swing ends --------------------------------------------------
+* outputs held 0.25 V a side off 0.9 V; a0_min_db is the worse sign
 alter vbkp dc = -0.25
 alter vbkn dc = 0.25
 op
@@ -201,7 +207,7 @@ alter vbkp acmag = 0
 alter vbkn acmag = 0
 
 *---- operating-point check ---------------------------------------------------
-* the same network's transient steady state against the .op
+* transient against the .op
 alter rbf1 = 1e15
 alter rbf1x = 1e15
 alter rbf2 = 1e15

@@ -1,23 +1,25 @@
-* bilby-range ron: on-resistance of the MDAC's bootstrapped sampling switch over the input swing (design review R8)
-*
-* One mdac_bsw (ip/mdac.spice) clocked as in the converter: ps high for 19 ns of each 40 ns period,
-* then a 0.5 ns gap, pa high for 19 ns (psb the complement of ps), each from a 50 ohm source with
-* 200 ps edges. A dc sweep cannot boost a capacitor, so this is a transient: the channel level
-* (node a) steps from 0.40 to 1.40 V in 0.05 V steps, one level a period after one period of
-* warm-up, each step made while the switch is open; b is held 10 mV above a. The on-resistance is
-* 10 mV over the current through the switch averaged over the last 4 ns of each ps phase (the gate
-* is boosted within about 1 ns of ps rising). Prints the resistance at the 0.9 V common mode and
-* the largest over one side's swing, 0.65 to 1.15 V.
+* bilby-range ron: on-resistance of the MDAC's bootstrapped sampling switch over the input swing
+*------------------------------------------------------------------------------
+* ron.sp  Bootstrapped switch on-resistance over the input swing
+*------------------------------------------------------------------------------
+* The on-resistance is 10 mV over the switch current averaged over the last 4 ns of each ps phase.
+* ron_mid_ohm is read at 0.9 V, ron_max_ohm is the largest from 0.65 to 1.15 V.
 
 .include $ROOT/ip/mdac.spice
 
-Vsup vdd 0 {vdd}
-Vps sps 0 pulse(0 {vdd} 0.5n 200p 200p 18.8n 40n)
+*---- supply and phases -------------------------------------------------------
+* as in the converter, 50 ohm and 200 ps edges
+Vsup vdd  0 {vdd}
+Vps  sps  0 pulse(0 {vdd} 0.5n 200p 200p 18.8n 40n)
 Vpsb spsb 0 pulse({vdd} 0 0.5n 200p 200p 18.8n 40n)
-Vpa spa 0 pulse(0 {vdd} 20.5n 200p 200p 18.8n 40n)
-Rps sps ps 50
+Vpa  spa  0 pulse(0 {vdd} 20.5n 200p 200p 18.8n 40n)
+Rps  sps  ps  50
 Rpsb spsb psb 50
-Rpa spa pa 50
+Rpa  spa  pa  50
+
+*---- channel level -----------------------------------------------------------
+* A dc sweep cannot boost a capacitor: the level steps by 0.05 V a period from 0.40 to 1.40 V
+* after one period of warm-up, each step while the switch is open. b is 10 mV above a.
 Va a 0 pwl(
 + 0 0.40 60.2n 0.40 60.4n 0.45 100.2n 0.45 100.4n 0.50 140.2n 0.50 140.4n 0.55
 + 180.2n 0.55 180.4n 0.60 220.2n 0.60 220.4n 0.65 260.2n 0.65 260.4n 0.70
@@ -27,6 +29,8 @@ Va a 0 pwl(
 + 660.2n 1.15 660.4n 1.20 700.2n 1.20 700.4n 1.25 740.2n 1.25 740.4n 1.30
 + 780.2n 1.30 780.4n 1.35 820.2n 1.35 820.4n 1.40 )
 Vab b a 0.01
+
+*---- switch ------------------------------------------------------------------
 XSW a b ps psb pa vdd 0 mdac_bsw
 
 .control

@@ -11,7 +11,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 JOBS = os.environ.get("RUNS_JOBS", "4")
 
-# ---- run sets ------------------------------------------------------------------
+# ---- run sets ----------------------------------------------------------------
 # name: (configuration, benches, corners, document, title, description)
 SETS = {
     "crossings": (

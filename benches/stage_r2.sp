@@ -1,18 +1,12 @@
 * bilby-range stage_r2: a stage whose comparators are held in the impossible state (1, 0)
-*
-* Design review R2: the DAC selects are decoded from the code, sp = hi.lo, sn = /hi./lo,
-* sz = hi xor lo, each enabled by pa and both comparators' done. Here stage 1's SR-latch outputs
-* are overpowered by bench sources through 50 ohm into hi = 1, lo = 0 (a bench stimulus, not part
-* of the IP), with the input at +0.3 V, where the comparators alone would give code 10. The stage
-* must then act as for code 01: the residue is 2 vin (not 2 vin - Vref), and refp is never shorted
-* to refn (a short through 10 ohm pins and two DAC gates would draw about 0.8 mA all phase long:
-* some 15 pC a phase, against about 0.2 pC of normal DAC charge). The selects must also never rise
-* before both comparators are done.
-* Prints, over four amplification phases after start-up:
-*   r2_ref_charge_pc   largest |charge| drawn from refp's source in one amplification phase, pC
+*------------------------------------------------------------------------------
+* stage_r2.sp  Stage held in the impossible comparator state (1, 0)
+*------------------------------------------------------------------------------
+* With the input at +0.3 V (code 10 on its own) the stage must act as for code 01. Printed over
+* four amplification phases after start-up:
+*   r2_ref_charge_pc   largest |charge| from refp's source in one amplification phase, pC
 *   r2_res_err_mv      largest |residue - 2 vin| at the end of amplification, mV
 *   r2_sel_lead_ns     largest lead of sz's rise over dd's (both comparators done), ns; <= 0 is right
-* No row binds these figures; the design review table quotes them.
 
 .include $ROOT/ip/ota.spice
 .include $ROOT/ip/mdac.spice
@@ -24,31 +18,37 @@
 
 .param tper=40n vin=0.3
 
-Vsup vdd 0 {vdd}
-Vgnd vss 0 0
-Vsp sinp 0 {0.9+vin/2}
-Vsn sinn 0 {0.9-vin/2}
-Rsp sinp vinp 100
-Rsn sinn vinn 100
-Vrp srefp 0 1.15
-Vrn srefn 0 0.65
-Rrp srefp refp 10
-Rrn srefn refn 10
+*---- supply, input and references --------------------------------------------
+Vsup vdd   0 {vdd}
+Vgnd vss   0 0
+Vsp  sinp  0 {0.9+vin/2}
+Vsn  sinn  0 {0.9-vin/2}
+Rsp  sinp  vinp 100
+Rsn  sinn  vinn 100
+Vrp  srefp 0 1.15
+Vrn  srefn 0 0.65
+Rrp  srefp refp 10
+Rrn  srefn refn 10
+
+*---- clock -------------------------------------------------------------------
 Vck sclk 0 pulse(0 {vdd} 0 200p 200p {tper/2-200p} {tper})
 Rck sclk clk 50
 
-XCLK clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 dclk vdd vss clkgen
+*---- converter front ---------------------------------------------------------
+XCLK  clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 dclk vdd vss clkgen
 XBIAS ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcmi vdd vss bias
-XS1 vinp vinn o1p o1n refp refn vcmi ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb l1 s1c1 s1c0 vdd vss stage
-XS2 o1p o1n o2p o2n refp refn vcmi ib2 p2 p2b p2e p2eb p1 p1b p1e p1eb l2 s2c1 s2c0 vdd vss stage
-* routes to the next stages
-XL1 o1p o1n s1c1 s1c0 vss link
-XL2 o2p o2n s2c1 s2c0 vss link
-XMB3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB5 ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB6 ib6 ib6 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB7 ib7 ib7 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1   vinp vinn o1p o1n refp refn vcmi ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb l1 s1c1 s1c0 vdd vss stage
+XS2   o1p  o1n  o2p o2n refp refn vcmi ib2 p2 p2b p2e p2eb p1 p1b p1e p1eb l2 s2c1 s2c0 vdd vss stage
+* routes
+XL1   o1p o1n s1c1 s1c0 vss link
+XL2   o2p o2n s2c1 s2c0 vss link
+* unused bias outputs, ib-pin diodes
+XMB3  ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4  ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB5  ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB6  ib6 ib6 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB7  ib7 ib7 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage 2's load
 XDLP1 o2p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLP2 o2p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLP3 o2p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
@@ -56,12 +56,13 @@ XDLN1 o2n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLN2 o2n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLN3 o2n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
-* the forced state (1, 0): bench sources overpower stage 1's SR-latch outputs
-Vfh fh 0 {vdd}
-Vfl fl 0 0
-Rfh fh xs1.hi 50
+*---- forced state ------------------------------------------------------------
+* bench sources overpower stage 1's SR-latch outputs through 50 ohm: hi = 1, lo = 0
+Vfh  fh 0 {vdd}
+Vfl  fl 0 0
+Rfh  fh xs1.hi  50
 Rfhb fl xs1.hib 50
-Rfl fl xs1.lo 50
+Rfl  fl xs1.lo  50
 Rflb fh xs1.lob 50
 
 .control

@@ -1,21 +1,25 @@
-startup bench: bias generator from a 100 us supply ramp (design review R9)
-* The bias block loaded as in the converter: each ib output sinks from a diode-connected pfet
-* to the supply (the OTA's ib pin), through a bench ammeter. The supply ramps from 0 to {vdd}
-* in 100 us and holds to 130 us.
-* Figures: settle_us = time after the supply settles (100 us) until the ib1 current stays within
-* 2% of its final value, printed only if that final current lies within 5% of the same corner's
-* operating-point current (an .op with nodesets at the working point, run first) AND the start-up
-* branch (the injector's drain current) carries under 1% of it at the end. Also ib_ua and
-* vcmi_v at the end of the transient, and bias_pw_mw, the block's own supply power there (the ib
-* currents come from the loads' supply and count as the OTAs' power).
+* bilby-range startup: bias generator from a 100 us supply ramp
+*------------------------------------------------------------------------------
+* startup.sp  Bias generator start-up from a 100 us supply ramp
+*------------------------------------------------------------------------------
+* settle_us is the time after the supply settles (100 us) until the ib1 current stays within 2%
+* of its final value. It is printed only if that final current lies within 5% of the operating
+* point's and the start-up branch carries under 1% of it at the end. ib_ua, vcmi_v and
+* bias_pw_mw (the block's own supply power) are read at the end of the transient.
+
 .include $ROOT/ip/bias.spice
 
+*---- supply ------------------------------------------------------------------
+* 0 to vdd in 100 us, held to 130 us
 Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-* bench ammeter: the bias block's own supply current
+* ammeter for the bias block's own supply current
 Vmb vdd vddb 0
+
+*---- bias block --------------------------------------------------------------
 Xb ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcmi vddb 0 bias
 
-* OTA ib-pin stand-ins: diode-connected pfet_01v8 W=20 L=1 to vdd, one a stage
+*---- loads -------------------------------------------------------------------
+* OTA ib-pin stand-ins, each through an ammeter
 Vm1 d1 ib1 0
 XL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Vm2 d2 ib2 0
@@ -31,15 +35,17 @@ XL6 d6 d6 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 p
 Vm7 d7 ib7 0
 XL7 d7 d7 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* working point for the .op (the transient starts from a 0 V supply, where the only solution
-* is all nodes at 0)
+*---- start -------------------------------------------------------------------
+* working point for the .op; from a 0 V supply the only solution is all nodes at 0
 .nodeset v(xb.ng)=0.6 v(xb.pg)=0.6
 
 .control
-* operating point at the full supply (the dc value of Vdd)
+*---- operating point ---------------------------------------------------------
+* at the full supply, the dc value of Vdd
 op
 let iop = i(Vm1)
 set iop_s = "$&iop"
+*---- ramp --------------------------------------------------------------------
 * transient from the 0 V supply
 save i(Vm1) i(Vmb) v(vcmi) v(vdd) @m.xb.xms1.msky130_fd_pr__nfet_01v8[id]
 tran 50n 130u

@@ -1,5 +1,8 @@
-# Power of the routed correction logic at the typical Liberty corner (1.8 V, 25 C), 25 MHz,
-# with the routed parasitics; switching activity is OpenSTA's default for inputs (an estimate).
+# ------------------------------------------------------------------------------
+# power_tt.tcl  Routed logic power at the typical corner
+# ------------------------------------------------------------------------------
+# 1.8 V, 25 C, 25 MHz, routed parasitics; OpenSTA's default input activity, so an estimate
+
 read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 read_verilog $::env(FLOW_RESULTS)/6_final.v
 link_design bilby_correct

@@ -1,14 +1,8 @@
-"""flow (command bench): the correction logic through the stock OpenROAD flow, sky130hd.
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# run.py  Correction logic through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
 
-Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` (slow and fast Liberty corners,
-5% derate in flow/constraint.sdc) in $SIGNOFF_DIR/orfs, then prints from the flow's own reports:
-    violations       detailed-routing DRC errors plus antenna-violating nets after routing
-    setup_slack_ns   worst setup slack over the slow and fast corners
-    hold_slack_ns    worst hold slack over the slow and fast corners
-    power_mw         total power at the typical Liberty corner, 25 MHz, routed parasitics, from
-                     OpenSTA with its default input activity (flow/power_tt.tcl; an estimate)
-Exits non-zero when the flow fails or a figure is missing.
-"""
 import json
 import os
 import re
@@ -32,6 +26,8 @@ def main():
     if not flow_home:
         sys.exit("flow: FLOW_HOME is not set")
     env = dict(os.environ, TMPDIR="/tmp")
+
+    # stock flow, slow and fast Liberty corners
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"),
            f"DESIGN_CONFIG={os.path.join(FLOW, 'config.mk')}", f"FLOW_DIR={FLOW}",
            f"WORK_HOME={work}", f"NUM_CORES={os.environ.get('FLOW_CORES', '2')}"]
@@ -39,6 +35,8 @@ def main():
         r = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=40 * 60)
     if r.returncode != 0:
         sys.exit(f"flow: the stock flow failed (exit {r.returncode}); see {work}/flow.log")
+
+    # the flow's own reports
     base = "sky130hd/bilby_correct/base"
     try:
         with open(os.path.join(work, "logs", base, "6_report.json")) as f:
@@ -51,6 +49,8 @@ def main():
     ant = metric(route, "detailedroute__antenna__violating__nets")
     setup = metric(final, "finish__timing__setup__ws")
     hold = metric(final, "finish__timing__hold__ws")
+
+    # power at the typical corner, an estimate from OpenSTA's default input activity
     results = os.path.join(work, "results", base)
     p = subprocess.run(["sta", "-no_splash", "-exit", os.path.join(FLOW, "power_tt.tcl")],
                        capture_output=True, text=True, env=dict(env, FLOW_RESULTS=results), timeout=600)
@@ -60,6 +60,8 @@ def main():
     if p.returncode != 0 or not m:
         sys.exit("flow: no total in OpenSTA's power report; see power_tt.log")
     power_w = float(m.group(4))
+
+    # violations: routing DRC errors plus antenna-violating nets; slack over both corners
     print(f"violations = {int(drc + ant)}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")

@@ -4,11 +4,11 @@
 
 .subckt adc_core vinp vinn refp refn clk dclk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 vdd vss
 
-*---- clocks and bias ----------------------------------------------------------
+*---- clocks and bias ---------------------------------------------------------
 XCLK   clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 dclk vdd vss clkgen
 XBIAS  ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcmi vdd vss bias
 
-*---- stages -------------------------------------------------------------------
+*---- stages ------------------------------------------------------------------
 * odd stages sample on p1, amplify on p2 and latch on l1, even stages the reverse
 XS1    vinp vinn o1p o1n refp refn vcmi ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb l1 c1  c0  vdd vss stage
 XS2    o1p  o1n  o2p o2n refp refn vcmi ib2 p2 p2b p2e p2eb p1 p1b p1e p1eb l2 c3  c2  vdd vss stage
@@ -18,7 +18,7 @@ XS5    o4p  o4n  o5p o5n refp refn vcmi ib5 p1 p1b p1e p1eb p2 p2b p2e p2eb l1 c
 XS6    o5p  o5n  o6p o6n refp refn vcmi ib6 p2 p2b p2e p2eb p1 p1b p1e p1eb l2 c11 c10 vdd vss stage
 XS7    o6p  o6n  o7p o7n refp refn vcmi ib7 p1 p1b p1e p1eb p2 p2b p2e p2eb l1 c13 c12 vdd vss stage
 
-*---- routes between stages ----------------------------------------------------
+*---- routes between stages ---------------------------------------------------
 XL1    o1p o1n c1  c0  vss link
 XL2    o2p o2n c3  c2  vss link
 XL3    o3p o3n c5  c4  vss link
@@ -27,11 +27,11 @@ XL5    o5p o5n c9  c8  vss link
 XL6    o6p o6n c11 c10 vss link
 XL7    o7p o7n c13 c12 vss link
 
-*---- final comparator ---------------------------------------------------------
+*---- final comparator --------------------------------------------------------
 * zero threshold: thp = thn = vcmi; samples stage 7 on p2, decides on l2
 XCMP8  o7p o7n vcmi vcmi vcmi p2 p2b p2e p2eb p1 p1b l2 c14 c14b done8 vdd vss cmp
 
-*---- stage 7 dummy load -------------------------------------------------------
+*---- stage 7 dummy load ------------------------------------------------------
 * nine 75 fF units a side: a next stage's 600 fF and one more comparator's 100 fF, less the
 * final comparator's own 100 fF
 XDLp1  o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
@@ -53,7 +53,7 @@ XDLn7  o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn8  o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn9  o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 
-*---- wire estimates -----------------------------------------------------------
+*---- wire estimates ----------------------------------------------------------
 * a phase runs the length of the pipe
 CWp1   p1   vss 300f
 CWp1b  p1b  vss 300f

@@ -4,7 +4,7 @@
 
 .subckt bias ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcmi vdd vss
 
-*---- beta multiplier ----------------------------------------------------------
+*---- beta multiplier ---------------------------------------------------------
 * Repeated units are one kit device with m and mult: exact current ratio, mismatch scaled to the
 * group's area.
 * MN1: weak-moderate inversion at 10 uA
@@ -17,7 +17,7 @@ XMR   ns  vdd vss vss sky130_fd_pr__nfet_01v8 W=1  L=1.15 nf=1 ad=0.29 as=0.29 p
 XMP1  ng  pg  vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2    nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58
 XMP2  pg  pg  vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2    nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-*---- start-up -----------------------------------------------------------------
+*---- start-up ----------------------------------------------------------------
 * weak pull-up, about 0.7 uA at tt (L = 20 has no valid ss model)
 XMS2  xs  vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of an MN1 unit: holds xs near vss once running
@@ -25,7 +25,7 @@ XMS3  xs  ng  vss vss sky130_fd_pr__nfet_01v8 W=20   L=1  nf=1 ad=5.8    as=5.8 
 * injector: pulls pg low only while xs is high
 XMS1  pg  xs  vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.5 nf=1 ad=0.29  as=0.29   pd=2.58 ps=2.58
 
-*---- OTA bias outputs ---------------------------------------------------------
+*---- OTA bias outputs --------------------------------------------------------
 XMP3  nb  pg  vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58
 * output diode: Vov about 0.2 V at 10 uA, L = 4 for rout
 XMNO  nb  nb  vss vss sky130_fd_pr__nfet_01v8 W=8  L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -38,7 +38,7 @@ XMO5  ib5 nb  vss vss sky130_fd_pr__nfet_01v8 W=8  L=4 nf=1 ad=2.32 as=2.32 pd=1
 XMO6  ib6 nb  vss vss sky130_fd_pr__nfet_01v8 W=8  L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMO7  ib7 nb  vss vss sky130_fd_pr__nfet_01v8 W=8  L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-*---- vcmi ---------------------------------------------------------------------
+*---- vcmi --------------------------------------------------------------------
 * copy of MP1: 10 uA into the replica stack
 XMP4  vg   pg  vdd  vdd sky130_fd_pr__pfet_01v8     W=20  L=2   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
 * replica of a follower unit, weak inversion for headroom at 1.7 V

@@ -4,11 +4,11 @@
 
 .subckt link outp outn c1 c0 vss
 
-*---- residue route ------------------------------------------------------------
+*---- residue route -----------------------------------------------------------
 CWOP  outp vss 150f
 CWON  outn vss 150f
 
-*---- code lines to the logic --------------------------------------------------
+*---- code lines to the logic -------------------------------------------------
 CWC1  c1   vss 20f
 CWC0  c0   vss 20f
 .ends link

@@ -2,7 +2,7 @@
 * ota.spice  Folded-cascode OTA with switched-capacitor CMFB
 *------------------------------------------------------------------------------
 
-*---- transmission gate --------------------------------------------------------
+*---- transmission gate -------------------------------------------------------
 * minimum L: least on-resistance per gate charge
 .subckt ota_tg a b c cb vdd vss wn=1 wp=1
 XMN a c  b vss sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -11,7 +11,7 @@ XMP a cb b vdd sky130_fd_pr__pfet_01v8     W={wp} L=0.15 ad={0.29*wp} as={0.29*w
 
 .subckt ota inp inn outp outn refp refn ib cmr cmrb cmc cmcb vdd vss
 
-*---- bias from ib (10 uA) -----------------------------------------------------
+*---- bias from ib (10 uA) ----------------------------------------------------
 * ib diode near weak inversion: ib node 0.62 V at ss_cold, 0.85 V at ff_cold
 XPI    ib    ib    vdd  vdd sky130_fd_pr__pfet_01v8 W=40   L=0.5 nf=4 ad=11.6   as=11.6   pd=82.32 ps=82.32
 * copies of ib into the vbn and vbnc diodes
@@ -31,7 +31,7 @@ XNS2   ns2x  vbn   vss  vss sky130_fd_pr__nfet_01v8 W=4    L=1   nf=1 ad=1.16   
 XPDC   vbp   vbpc  pdx  vdd sky130_fd_pr__pfet_01v8 W=20   L=0.5 nf=4 ad=5.8    as=5.8    pd=42.32 ps=42.32
 XPD    pdx   vbp   vdd  vdd sky130_fd_pr__pfet_01v8 W=20   L=1   nf=2 ad=5.8    as=5.8    pd=41.16 ps=41.16
 
-*---- core ---------------------------------------------------------------------
+*---- core --------------------------------------------------------------------
 * Repeated mirror units are one kit device with m and mult: the current is exactly m units', and
 * mult scales the kit's mismatch draw to the group's area. The two sides keep separate draws.
 * tail: 32 mirror units, 320 uA for slewing and gm
@@ -54,7 +54,7 @@ XM10P  xp    vctrl vss  vss sky130_fd_pr__nfet_01v8     W=4   L=1   nf=1  ad=1.1
 XM9N   xn    vbn   vss  vss sky130_fd_pr__nfet_01v8     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=3  mult=3
 XM10N  xn    vctrl vss  vss sky130_fd_pr__nfet_01v8     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=3  mult=3
 
-*---- switched-capacitor CMFB --------------------------------------------------
+*---- switched-capacitor CMFB -------------------------------------------------
 * 25 fF units, each its own instance. Cc always across output and vctrl; Cr samples refp or refn
 * against vbn during cmr and sits beside Cc during cmc, so the output common mode settles at the
 * references' mean.
@@ -74,9 +74,8 @@ XSRBP  rbp  vbn   cmr  cmrb vdd vss ota_tg wn=1 wp=1
 XSRAN  ran  refn  cmr  cmrb vdd vss ota_tg wn=1 wp=1
 XSRBN  rbn  vbn   cmr  cmrb vdd vss ota_tg wn=1 wp=1
 
-* Cr across output and vctrl during cmc, the early amplification phase: Cr leaves the outputs
-* before the stage's switches open and kick their common mode, so the refresh balances the common
-* mode the stage holds. On cmrb the kick was carried into Cr and the outputs settled 80 mV high.
+* Cr across output and vctrl during cmc, the early amplification phase, so that Cr leaves the
+* outputs before the stage's switches open and kick their common mode
 XSOAP  rap  outp  cmc  cmcb vdd vss ota_tg wn=1 wp=1
 XSOBP  rbp  vctrl cmc  cmcb vdd vss ota_tg wn=1 wp=1
 XSOAN  ran  outn  cmc  cmcb vdd vss ota_tg wn=1 wp=1

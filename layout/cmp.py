@@ -6,18 +6,13 @@ import klayout.db as db
 
 import prims
 
-# The p side (tp, b1p, b2p, inp, thp) lies at x < 0 and the n side mirrors it.
-# Switch n-devices sit in a p-ring, p-devices in an n-ring above it, and each
-# switch's n and p columns share met1 lines through the band between the rings.
-# The capacitor array (met3/met4) lies over the devices; the latch takes the centre.
-# The latch is drawn once for the p side and copied mirrored, so that every net
-# of one side (x1, o1, tp) sees what its twin sees; only the places where a net
-# must cross the axis are drawn apart.
+# The latch is drawn once for the p side (x < 0) and copied mirrored, so that every net sees
+# what its twin sees; only the crossings of the axis are drawn apart.
 
 NAME = "cmp"
 SIDES = ((-1, "p"), (1, "n"))
 
-# ---- rows (um) -----------------------------------------------------------------
+# ---- rows (um) ---------------------------------------------------------------
 N_BOTTOM    = 0.0
 N_TOP       = 4.0
 P_BOTTOM    = 5.43
@@ -41,7 +36,7 @@ TRACK_LOW = 4.085
 TRACK_MID = MIDDLE
 TRACK_HIGH = 5.345
 
-# ---- switches (um) -------------------------------------------------------------
+# ---- switches (um) -----------------------------------------------------------
 SWITCH_L = 0.15
 FINGER_W = 4.0
 GAP = 0.35
@@ -56,7 +51,7 @@ SWITCHES = [
     ("xtp", 1, 4.0, 1, ["vcmi", "t"], ("pse", "pseb")),
 ]
 
-# ---- capacitors (um) -----------------------------------------------------------
+# ---- capacitors (um) ---------------------------------------------------------
 UNIT = 3.39
 CAP_GAP = 1.5
 CAP_MIDDLE_GAP = 1.86
@@ -67,7 +62,7 @@ CAP_INNER = -CAP_CENTRE - UNIT
 CAP_OUTER = CAP_INNER - CAP_GAP - UNIT
 TAB = 0.325
 
-# ---- latch (um) ----------------------------------------------------------------
+# ---- latch (um) --------------------------------------------------------------
 # input pair: two rows of two fingers, M1 lower left and upper right (cross-quad)
 PAIR_W      = 2.0
 PAIR_L      = 0.3
@@ -171,8 +166,7 @@ def li_exit(cell, mos, x_to):
 
 
 def both_sides(cell, draw):
-    """Run draw on a scratch cell for the p side, then copy its shapes into cell
-    as drawn and mirrored about x = 0; returns what draw returns."""
+    """Draw the p side on a scratch cell, copy it as drawn and mirrored about x = 0."""
     layout = cell.layout()
     scratch = layout.create_cell(NAME + "_side")
     result = draw(scratch)
@@ -186,7 +180,7 @@ def both_sides(cell, draw):
     return result
 
 
-# ---- rings and rails -----------------------------------------------------------
+# ---- rings and rails ---------------------------------------------------------
 
 def draw_rings(cell):
     prims.guard_ring(cell, "p", -RING_X, RING_BOTTOM, RING_X, P_TAP[1], metal_sides=("bottom", "right", "left"))
@@ -219,7 +213,7 @@ def draw_frame(cell):
         vline(cell, x, FRAME_VIA, TOP_BAR, "met2")
 
 
-# ---- switches ------------------------------------------------------------------
+# ---- switches ----------------------------------------------------------------
 
 def draw_switches(cell, side, rails):
     """Transmission gates of one side, inner first; returns {name: (n, p)}."""
@@ -269,7 +263,7 @@ def route_switches(cell, placed):
     return {"b1": xt1_n.x(0), "b2": xs_n.x(0), "in": xs_n.x(1), "th": xt1_n.x(1), "t": xtp_n.x(1)}
 
 
-# ---- capacitors ----------------------------------------------------------------
+# ---- capacitors --------------------------------------------------------------
 
 def unit_x(side, column):
     left = CAP_INNER if column == 0 else CAP_OUTER
@@ -277,8 +271,7 @@ def unit_x(side, column):
 
 
 def draw_capacitors(cell):
-    """Active units (column 0 inner, row 0 low), tabs toward the middle band, and a
-    dummy row above and below with one plate a side; returns both."""
+    """Active units (column 0 inner, row 0 low) and a dummy row above and below."""
     units = {}
     for side, _ in SIDES:
         for column in (0, 1):
@@ -304,9 +297,9 @@ def draw_capacitors(cell):
 
 
 def route_capacitors(cell, units, dummies, ends):
-    """Bottom plates to their switches, top plates to the centre drops, dummies to vss.
-    C1 is the inner low unit on the p side and the inner high one on the n side,
-    so that a gradient moves the two thresholds in opposite directions."""
+    """Bottom plates to their switches, top plates to the centre drops, dummies to vss."""
+    # C1 is the inner low unit on the p side and the inner high one on the n side, so that a
+    # gradient moves the two thresholds in opposite directions
     for side, _ in SIDES:
         end = ends[side]
         c1 = (side, 0, 0) if side < 0 else (side, 0, 1)
@@ -350,12 +343,11 @@ def route_capacitors(cell, units, dummies, ends):
                 prims.via_stack(cell, gap_x, TOP_BAR, "met1", "met3", direction="h")
 
 
-# ---- latch ---------------------------------------------------------------------
+# ---- latch -------------------------------------------------------------------
 
 def draw_pair(cell):
-    """Input pair as a cross-quad: the lower row holds M1 left of the tail column
-    and M2 right of it, the upper row the reverse. Every head points up, so the
-    lower row's heads sit in the channel between the rows; returns both rows."""
+    """Input pair as a cross-quad, every head up; returns both rows."""
+    # lower row: M1 left of the tail column, M2 right; the upper row the reverse
     rows = []
     for y in PAIR_ROWS:
         rows.append(prims.mosfet(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, x=PAIR_X, y=y, nf=2, gate=["top", "top"],
@@ -369,8 +361,7 @@ def draw_pair(cell):
 
 
 def draw_side(cell, rows):
-    """Devices and wiring of the p side of the latch (mirrored for the n side);
-    returns the points that the crossings and the ports need."""
+    """Devices and wiring of the p side of the latch, mirrored for the n side."""
     side = {}
 
     # dummies at the outer ends of both pair rows, every terminal on vss
@@ -508,12 +499,11 @@ def draw_latch(cell):
     return side
 
 
-# ---- kit row -------------------------------------------------------------------
+# ---- kit row -----------------------------------------------------------------
 
 def draw_kit_row(cell):
-    """Inverters, SR latch and done gate in one flipped row over the n-ring, placed
-    mirror-symmetric about x = 0 so that o1 and o2 meet alike inverters with alike
-    neighbours; returns the port shapes, the tap cells' outlines and the o1 pin."""
+    """Inverters, SR latch and done gate in one flipped row over the n-ring."""
+    # mirror-symmetric about x = 0, so that o1 and o2 meet alike inverters with alike neighbours
     layout = cell.layout()
     order = [("tapvpwrvgnd_1", False, None), ("inv_1", False, "i1"), ("nor2_1", False, "srq"),
              ("or2_1", True, "done"), ("nor2_1", True, "srqb"), ("inv_1", True, "i2"),
@@ -581,8 +571,7 @@ def pin_contact(cell, point):
 
 
 def draw_inputs(cell, o_x, pin):
-    """o1 into its inverter (and by the mirror o2 into the other): met1 jog under
-    the ring, met2 over the ring and the kit rail, down onto the pin."""
+    """o1 into its inverter, and by the mirror o2 into the other."""
     hline(cell, KIT_VIA, o_x, pin.x)
     via1(cell, pin.x, KIT_VIA)
     vline(cell, pin.x, KIT_VIA, pin.y, "met2", 0.26)
@@ -590,11 +579,10 @@ def draw_inputs(cell, o_x, pin):
     via1(cell, pin.x, pin.y)
 
 
-# ---- port exits ----------------------------------------------------------------
+# ---- port exits --------------------------------------------------------------
 
 def draw_exits(cell, ends):
-    """in and th from their columns to the side edges on met2, below the frame;
-    returns {port: pin shape}."""
+    """in and th from their columns to the side edges on met2, below the frame."""
     pins = {}
     for side, name in SIDES:
         edge = side * RING_X
@@ -611,7 +599,7 @@ def draw_exits(cell, ends):
     return pins
 
 
-# ---- cell ----------------------------------------------------------------------
+# ---- cell --------------------------------------------------------------------
 
 def draw(layout):
     cell = layout.create_cell(NAME)

@@ -15,7 +15,7 @@ import ota
 import prims
 import stage
 
-# ---- cell modules --------------------------------------------------------------
+# ---- cell modules ------------------------------------------------------------
 # Each module draws one cell: draw(layout) returns its top cell, named as the module.
 MODULES = [ota, mdac, cmp, stage, mdac_bsw]
 

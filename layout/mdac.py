@@ -12,12 +12,9 @@ NAME = "mdac"
 PORTS = ("inp inn sump sumn outp outn refp refn vcmi ps psb pse pseb pa pab sp spb sn snb sz szb "
          "vdd vss").split()
 
-# ---- capacitor array (um) ------------------------------------------------------
-# Sixteen 75 fF units, 4 x 4, inside a ring of dummies tied to vss. Row 0 is the
-# top row. Every type has its centroid at the centre, and Cs and Cf of one side
-# occupy the same rows and columns, so their ratio also holds under a quadratic
-# gradient. Top plates: sump on the outer columns, joined over row 0; sumn on the
-# two inner columns.
+# ---- capacitor array (um) ----------------------------------------------------
+# 4 x 4 units of 75 fF in a ring of vss dummies, row 0 on top. Cs and Cf of one side share
+# rows and columns, so their ratio holds under a quadratic gradient.
 
 UNIT = 5.97
 HALF = UNIT / 2
@@ -78,11 +75,10 @@ def array_extent():
     return db.DBox(left, bottom, -left, -bottom)
 
 
-# ---- capacitor array: drawing --------------------------------------------------
+# ---- capacitor array: drawing ------------------------------------------------
 
 def draw_array(cell):
-    """Units, dummies and plates; returns {net: [(x, y)]}, the bottom-plate
-    tracks' ends at their buses."""
+    """Units, dummies and plates; returns the bottom-plate tracks' ends."""
     for row, line in enumerate(PATTERN):
         for column in range(len(line)):
             capm = unit_box(row, column)
@@ -185,7 +181,7 @@ def route_bottom_plates(cell):
     return ends
 
 
-# ---- common drawing ------------------------------------------------------------
+# ---- common drawing ----------------------------------------------------------
 
 L = 0.15
 FINGER_MAX = 4.0
@@ -239,7 +235,7 @@ def hline(cell, y, x0, x1, name="met1", width=0.26):
     return prims.box(cell, name, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
 
 
-# ---- bootstrapped switch -------------------------------------------------------
+# ---- bootstrapped switch -----------------------------------------------------
 # One row for each device of mdac_bsw in ip/mdac.spice: name, model, width (um,
 # or "wms", the switch's parameter), drain, gate, source, body. A pfet's body
 # names its n-well, which gets its own ring.
@@ -271,10 +267,8 @@ BSW_UPPER = ("MNK",)
 # boost capacitor: top net, bottom net, 75 fF units on one plate
 BSW_BOOST = ("t", "x", 4)
 
-# Gate tracks, bottom to top. Lower gate lines rise to them and upper ones come
-# down, so two lines of different nets that share an x keep a track between
-# their ends: MNP2 (g) under MPP (m), MNP1 (m) under the vdd well's tie, MNG1
-# (t) under MPK (psb), MNG3 (psb) under MNK (ps).
+# Gate tracks, bottom to top. Lower gate lines rise to them and upper ones come down, so two
+# lines of different nets that share an x keep a track between their ends.
 GATE_TRACKS = ["g", "t", "m", "psb", "vdd", "ps", "pa", "p"]
 
 BSW_LEFT = ("a", "ps", "psb", "pa", "vdd")
@@ -332,11 +326,9 @@ def check_lines(lines):
 
 
 def draw_bsw(layout, wms):
-    """Bootstrapped switch of switch width wms. nfets in a p-ring, each pfet
-    well in its own n-ring above it, the boost capacitor over both. Every net
-    has a met2 track in each region it reaches. A met1 jumper at the left joins
-    the tracks of a net that leaves the nfets' region; a well's ring side comes
-    down to its net's gate track."""
+    """Bootstrapped switch of switch width wms."""
+    # nfets in a p-ring, each pfet well in its own n-ring above, the boost capacitor over both.
+    # A met1 jumper at the left joins the met2 tracks of a net that leaves the nfets' region.
     cell = layout.create_cell(f"mdac_bsw_w{int(wms)}")
     devices = []
     for name, model, width, d, g, s, b in BSW_DEVICES:
@@ -519,7 +511,7 @@ def draw_bsw(layout, wms):
     return block
 
 
-# ---- transmission gate ---------------------------------------------------------
+# ---- transmission gate -------------------------------------------------------
 # mdac_tg in ip/mdac.spice: nfet and pfet side by side, each in its ring, gates
 # down. a leaves on the left, b on the right.
 
@@ -575,13 +567,9 @@ def draw_tg(layout, wn, wp):
     return Block(cell, ports, width, height)
 
 
-# ---- floorplan (um) ------------------------------------------------------------
-# The p side lies at x < 0 and the n side is its mirror image. Beside the array
-# each side has a column of bootstrapped switches, then their signal lines and
-# the clock and supply rails, which turn under the lower gate row and run across.
-# Both gate rows sit under the dummy ring. The upper row takes its supply and vcmi
-# through the channel beside the array, so no clock rail comes near the summing
-# nodes.
+# ---- floorplan (um) ----------------------------------------------------------
+# The p side lies at x < 0 and the n side mirrors it. The upper gate row takes its supply and
+# vcmi through the channel beside the array, so no clock rail comes near the summing nodes.
 
 # column of bootstrapped switches, top to bottom: name, wms, a, b, and the nets
 # on the cell's ps, psb and pa ports (named for the p side)
@@ -653,8 +641,7 @@ def bus_y(net):
 
 
 def place(cell, block, x, y, mirror=False, flip=False):
-    """Instance of a block with its outline's lower left corner at (x, y);
-    returns the transformation of its port points."""
+    """Instance of a block with its lower left corner at (x, y)."""
     code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
             (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(mirror, flip)]
     shift = db.DVector(x + (block.width if mirror else 0), y + (block.height if flip else 0))
@@ -697,11 +684,10 @@ class Lines:
                 prims.label(cell, self.layer, db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1), net)
 
 
-# ---- floorplan: drawing --------------------------------------------------------
+# ---- floorplan: drawing ------------------------------------------------------
 
 def draw_column(cell, switches, side, plate_ends):
-    """Bootstrapped switches of one side and their stubs; returns the span of
-    each signal line beside the column."""
+    """Bootstrapped switches of one side and their stubs."""
     signal = {}
     for i, (name, wms, a, b, clocks) in enumerate(COLUMN):
         block = switches[wms]

@@ -10,7 +10,7 @@ import prims
 
 NAME = "mdac_bsw"
 
-# ---- drawing -------------------------------------------------------------------
+# ---- drawing -----------------------------------------------------------------
 # the MDAC's 16 um switch cell, placed once, its ports labelled where they leave
 # the block: vss on the ring's met1, the others on their met2 tracks
 WMS = 16

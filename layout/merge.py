@@ -21,7 +21,7 @@ class MergeError(Exception):
     pass
 
 
-# ---- reading -------------------------------------------------------------------
+# ---- reading -----------------------------------------------------------------
 def number(text, where):
     match = NUMBER.match(text)
     if not match:
@@ -107,7 +107,7 @@ class Mosfet:
         return values
 
 
-# ---- merging -------------------------------------------------------------------
+# ---- merging -----------------------------------------------------------------
 def merged_line(group):
     """One line for a group: the unit's size, its mean junctions, and m = mult = count."""
     first = group[0]
@@ -219,7 +219,7 @@ def merge_text(text, path):
     return "\n".join(output) + "\n"
 
 
-# ---- counting ------------------------------------------------------------------
+# ---- counting ----------------------------------------------------------------
 def tally(text, path):
     """Devices, MIM units, capacitors, wiring capacitance and channel width per connection."""
     devices = 0

@@ -11,7 +11,7 @@ NAME = "ota"
 # x < 0. Devices use li1, met1 and met2 straps; met3 carries the vertical runs
 # and met4 the CMFB top plates.
 
-# ---- rows (um) -----------------------------------------------------------------
+# ---- rows (um) ---------------------------------------------------------------
 EDGE         = 31.4     # ring outer edges at +/- EDGE
 FRAME        = 30.95    # vdd frame on met2, from FRAME to EDGE
 NMOS_BOTTOM  = -0.56
@@ -29,7 +29,7 @@ BOTTOM_EDGE  = -6.9
 VDD_RAIL     = -6.6
 DEVICE_EDGE  = 30.46    # outer diffusion edge of XM3 and XM5
 
-# ---- vertical runs on met3 (x, um) ---------------------------------------------
+# ---- vertical runs on met3 (x, um) -------------------------------------------
 OUT_X        = 29.0
 CONTROL_X    = 27.0
 FOLD_LINK_X  = 25.0     # XM5 source to XM3 drain
@@ -41,14 +41,14 @@ VBPC_X       = 18.2
 VBN_X        = 19.0
 VBNC_X       = 19.8
 
-# ---- buses on met2 (y, um) -----------------------------------------------------
+# ---- buses on met2 (y, um) ---------------------------------------------------
 INN_BUS      = 16.38
 INP_BUS      = 16.88
 VBNC_BUS     = 17.38
 VBPC_BUS     = 25.94
 VBP_CROSS    = 32.205
 
-# ---- CMFB switches (um) --------------------------------------------------------
+# ---- CMFB switches (um) ------------------------------------------------------
 SWITCH_X     = -3.865   # diffusion edge of the leftmost switch
 SWITCH_PITCH = 1.0
 SWITCH_L     = 0.15
@@ -74,7 +74,7 @@ SWITCHES = [
     ("xsob", ("rb", "vctrl"),  "output"),
 ]
 
-# ---- CMFB capacitors (um) ------------------------------------------------------
+# ---- CMFB capacitors (um) ----------------------------------------------------
 UNIT         = 3.39
 CAP_Y        = -5.83
 CAP_INNER    = 6.14     # capm edge nearest the axis
@@ -92,7 +92,7 @@ def net(name, side):
     return name
 
 
-# ---- drawing helpers -----------------------------------------------------------
+# ---- drawing helpers ---------------------------------------------------------
 
 def hline(cell, layer, y, x0, x1, width=0.26):
     return p.box(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
@@ -141,16 +141,15 @@ def merged_columns(devices):
 
 
 def tap_strip(cell, ring, y):
-    """Tap across a ring's inside, joined to its sides on li1 and met1. The tap
-    stops 0.3 um short of the sides, because its cuts would otherwise fall within
-    spacing of theirs."""
+    """Tap across a ring's inside, joined to its sides on li1 and met1."""
+    # stops 0.3 um short of the sides, or its cuts would fall within spacing of theirs
     p.tap(cell, "p", ring.inner.left + 0.3, y, ring.inner.right - 0.3, y + p.TAP_WIDTH)
     centre = y + p.TAP_WIDTH / 2
     p.box(cell, "li1", ring.outer.left + 0.06, centre - p.LICON / 2, ring.outer.right - 0.06, centre + p.LICON / 2)
     return p.box(cell, "met1", ring.outer.left, y, ring.outer.right, y + p.TAP_WIDTH)
 
 
-# ---- rings and supplies --------------------------------------------------------
+# ---- rings and supplies ------------------------------------------------------
 
 def draw_rings(cell):
     rings = {}
@@ -179,7 +178,7 @@ def draw_rings(cell):
     return rings
 
 
-# ---- pMOS rows -----------------------------------------------------------------
+# ---- pMOS rows ---------------------------------------------------------------
 
 def draw_pmos(cell, rings):
     ring_top = rings["pmos"].inner.top + 0.1
@@ -270,11 +269,11 @@ def draw_pmos(cell, rings):
     return shapes
 
 
-# ---- nMOS rows -----------------------------------------------------------------
+# ---- nMOS rows ---------------------------------------------------------------
 
 def draw_mirror_row(cell, rings):
-    """XM10P, XM9P, XM0, XM9N, XM10N as one diffusion of 4/1 units between
-    shorted dummies; sources on the odd columns."""
+    """XM10P, XM9P, XM0, XM9N, XM10N as one diffusion of 4/1 units."""
+    # shorted dummies at the ends, sources on the odd columns
     pitch = 1.0 + p.DIFF_INNER
     x = -p.mos_length(1.0, 46) / 2
     devices = []
@@ -402,11 +401,10 @@ def draw_upper_row(cell):
     via(cell, VBNC_X, VBNC_BUS, "met2", "met3")
 
 
-# ---- CMFB switches and capacitors ----------------------------------------------
+# ---- CMFB switches and capacitors --------------------------------------------
 
 def draw_switches(cell):
-    """Eight transmission gates in one row, n-devices above and p-devices below;
-    each column runs on met1 from one device to the other."""
+    """Eight transmission gates in one row, n-devices above, p-devices below."""
     columns = {}
     order = [(-1, i) for i in range(4)] + [(1, 3 - i) for i in range(4)]
     for position, (side, index) in enumerate(order):
@@ -501,7 +499,7 @@ def draw_capacitors(cell, columns):
         via(cell, side * CONTROL_X, CONTROL_LINE, "met3", "met4")
 
 
-# ---- vertical runs -------------------------------------------------------------
+# ---- vertical runs -----------------------------------------------------------
 
 def draw_risers(cell, pmos, mirror, pair):
     ports = {}
@@ -550,7 +548,7 @@ def draw_risers(cell, pmos, mirror, pair):
     return ports
 
 
-# ---- ports ---------------------------------------------------------------------
+# ---- ports -------------------------------------------------------------------
 
 def draw_ports(cell, rings, ports):
     for name in ("inp", "inn", "ib"):

@@ -15,7 +15,7 @@ TARGET = os.path.join(ROOT, "doc")
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                 "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
-# ---- picture (um, pixels) ------------------------------------------------------
+# ---- picture (um, pixels) ----------------------------------------------------
 CELLS = ["ota", "mdac", "cmp"]
 GAP = 12.0
 MARGIN = 8.0
@@ -34,8 +34,7 @@ def read(name):
 
 
 def arrange(names):
-    """The cells side by side on one baseline; returns the layout, its top
-    cell and each cell's name and box."""
+    """The cells side by side on one baseline."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("cells")

@@ -7,7 +7,7 @@ import os
 
 import klayout.db as db
 
-# ---- layers --------------------------------------------------------------------
+# ---- layers ------------------------------------------------------------------
 
 LAYERS = {
     "nwell":    (64, 20),
@@ -41,7 +41,7 @@ PIN_PURPOSE = 16
 
 METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
 
-# ---- rules (um) ----------------------------------------------------------------
+# ---- rules (um) --------------------------------------------------------------
 
 GRID = 0.005
 
@@ -92,7 +92,7 @@ KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 KIT_ROW_HEIGHT = 2.72
 
 
-# ---- geometry ------------------------------------------------------------------
+# ---- geometry ----------------------------------------------------------------
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -131,8 +131,7 @@ def fill(cell, name, shape):
 
 
 def wire(cell, name, x0, y0, x1, y1, width=None):
-    """Straight horizontal or vertical wire between two centre points, ends extended by
-    half the width so that joined wires meet at square corners."""
+    """Straight wire between two centre points, ends extended by half the width."""
     half = (width or WIDTH[name]) / 2
     if abs(y1 - y0) < 1e-9:
         return box(cell, name, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
@@ -161,7 +160,7 @@ def boundary(cell, shape):
     return fill(cell, "boundary", shape)
 
 
-# ---- contacts and vias ---------------------------------------------------------
+# ---- contacts and vias -------------------------------------------------------
 
 def cut_array(cell, cut, size, space, x0, y0, x1, y1):
     """Fill a region with as many cuts as fit, centred; returns their bounding box."""
@@ -177,8 +176,7 @@ def cut_array(cell, cut, size, space, x0, y0, x1, y1):
 
 
 def _pad(cell, name, cuts, around, along, direction):
-    """Metal over an array of cuts: 'around' on every side, 'along' at the ends of
-    the given direction, grown further along it to meet the minimum area."""
+    """Metal over an array of cuts, grown along its direction to the minimum area."""
     if direction == "h":
         shape = db.DBox(cuts.left - along, cuts.bottom - around, cuts.right + along, cuts.top + around)
     else:
@@ -198,9 +196,8 @@ def _pad(cell, name, cuts, around, along, direction):
 
 
 def via_stack(cell, x, y, bottom, top, columns=1, rows=1, direction="h"):
-    """Cuts and pads from metal 'bottom' up to metal 'top', centred at (x, y).
-    columns x rows cuts on each level; the one-direction enclosures lie along
-    'direction' ("h" or "v"). Returns {metal: pad DBox}."""
+    """Cuts and pads from metal 'bottom' up to metal 'top', centred at (x, y)."""
+    # columns x rows cuts on each level, one-direction enclosures along 'direction' (h or v)
     first, last = METALS.index(bottom), METALS.index(top)
     pads = {}
     for level in range(first, last):
@@ -219,8 +216,7 @@ def via_stack(cell, x, y, bottom, top, columns=1, rows=1, direction="h"):
 
 
 def via_run(cell, lower, upper, shape):
-    """Cuts from 'lower' to the next metal up, filling the overlap region 'shape'
-    with the enclosures kept inside it; the metals are the caller's."""
+    """Cuts from 'lower' to the next metal up, filling the region 'shape'."""
     cut, size, space, (low_all, low_one), (up_all, up_one) = CUTS[(lower, upper)]
     margin = max(low_all, up_all)
     long = max(low_one, up_one)
@@ -229,15 +225,12 @@ def via_run(cell, lower, upper, shape):
     return cut_array(cell, cut, size, space, shape.left + margin, shape.bottom + long, shape.right - margin, shape.top - long)
 
 
-# ---- MOSFET --------------------------------------------------------------------
+# ---- MOSFET ------------------------------------------------------------------
 
 class Mos:
-    """A drawn MOSFET: diffusion, fingers, contacted source/drain columns and gates.
-
-    columns[i] is the met1 strip over diffusion column i (0 .. nf), li1 when drawn
-    with sd_metal=False; even columns are the source side, odd ones the drain side.
-    gates holds the gate contact pads (met1, or li1 with gate_metal=False), one per
-    bar or head, gate_li their li1 and gate_side their sides."""
+    """A drawn MOSFET: diffusion, fingers, contacted columns and gates."""
+    # columns[i]: the met1 (or li1) strip over diffusion column i, even ones the source side
+    # gates: the gate contact pads, one a bar or head; gate_li their li1, gate_side their sides
 
     def __init__(self, model, w, l, nf):
         self.model, self.w, self.l, self.nf = model, w, l, nf
@@ -262,8 +255,7 @@ class Mos:
         return self.columns[index].center().x
 
     def strap(self, cell, indices, y, layer="met2", width=None):
-        """Join the met1 columns 'indices' by vias to a horizontal met2 strap centred
-        at height y; the column strips are lengthened to reach it. Returns the strap."""
+        """The met1 columns 'indices' joined by vias to a horizontal met2 strap at y."""
         shape, strips = strap(cell, [self.columns[i] for i in indices], y, layer, width)
         for i, strip in zip(indices, strips):
             self.columns[i] = strip
@@ -271,8 +263,7 @@ class Mos:
 
 
 def strap(cell, strips, y, layer="met2", width=None):
-    """Connect vertical met1 strips by via1 to one horizontal met2 wire centred at
-    y. Returns (the wire, the strips as lengthened to reach it)."""
+    """Vertical met1 strips joined by via1 to one horizontal met2 wire at y."""
     cut, size, space, (low_all, low_one), (up_all, up_one) = CUTS[("met1", "met2")]
     height = width or (size + 2 * up_all)
     reached = []
@@ -290,15 +281,9 @@ def strap(cell, strips, y, layer="met2", width=None):
 
 def mosfet(cell, model, w, l, x=0.0, y=0.0, nf=1, gate="top", gate_metal=True, implant=True, well=True,
            sd_metal=True):
-    """Draw a MOSFET of nf fingers with shared diffusion; (x, y) is the lower left
-    corner of the diffusion, fingers are vertical (current flows along x).
-
-    w is the width of one finger. gate is "top", "bottom" or "both" for one poly bar
-    joining every finger, or a list of "top"/"bottom" per finger for a contact head
-    on each finger (heads on one side need a finger pitch of 0.58 um, so L >= 0.3,
-    or alternate sides). gate_metal adds met1 over the gate contacts. implant draws
-    nsdm/psdm (and lvtn), well the nwell of a pfet; turn them off where the caller
-    draws one region over several devices. Returns a Mos."""
+    """MOSFET of nf fingers of width w, diffusion's lower left corner at (x, y)."""
+    # Contact heads on one side need a finger pitch of 0.58 um, so L >= 0.3 um, or alternate
+    # sides. Turn implant and well off where the caller draws one region over several devices.
     kind = MODELS[model]
     mos = Mos(model, w, l, nf)
     pitch = l + DIFF_INNER
@@ -399,8 +384,7 @@ def mosfet(cell, model, w, l, x=0.0, y=0.0, nf=1, gate="top", gate_metal=True, i
 
 
 def close_gaps(cell, names=("nsdm", "psdm", "npc", "lvtn")):
-    """Merge shapes of each layer in 'names' that lie closer than the layer's
-    minimum spacing, as drawn devices placed side by side leave implant slivers."""
+    """Merge shapes of each layer in 'names' closer than its minimum spacing."""
     spacing = {"nsdm": 0.38, "psdm": 0.38, "npc": 0.27, "lvtn": 0.38, "hvtp": 0.38}
     layout = cell.layout()
     for name in names:
@@ -417,11 +401,10 @@ def mos_length(l, nf):
     return 2 * DIFF_END + nf * l + (nf - 1) * DIFF_INNER
 
 
-# ---- taps and guard rings ------------------------------------------------------
+# ---- taps and guard rings ----------------------------------------------------
 
 class Ring:
-    """A tap ring: 'outer' is its outer edge, 'inner' the free region inside,
-    'sides' the met1 strips (bottom, right, top, left)."""
+    """A tap ring: outer edge, free region inside, met1 sides."""
 
     def __init__(self, outer, inner):
         self.outer, self.inner = outer, inner
@@ -430,8 +413,7 @@ class Ring:
 
 
 def tap(cell, kind, x0, y0, x1, y1, metal=True, implant=True, well=True):
-    """Straight tap strip (p+ in the substrate, or n+ with its nwell) with licons,
-    li1 and optionally met1. Returns (met1 or li1 DBox, tap DBox)."""
+    """Straight tap strip with licons, li1 and optionally met1."""
     shape = box(cell, "tap", x0, y0, x1, y1)
     horizontal = shape.width() >= shape.height()
     if horizontal:
@@ -455,12 +437,9 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True, implant=True, well=True):
 
 def guard_ring(cell, kind, x0, y0, x1, y1, width=TAP_WIDTH, metal=True,
                metal_sides=("bottom", "right", "top", "left")):
-    """Tap ring whose outer edge is the box (x0, y0, x1, y1): p+ to the substrate
-    ("p", for nfets) or n+ in an nwell that covers the whole ring and its inside
-    ("n", for pfets). The caller keeps devices 0.27 um (diffusion to tap) inside
-    the ring, and for "n" nfets 0.34 um outside the nwell. Sides left out of
-    metal_sides carry li1 only, so that met1 wires may cross them; ring.sides
-    then holds their li1 strip."""
+    """Tap ring whose outer edge is the box (x0, y0, x1, y1)."""
+    # Devices stay 0.27 um inside the ring, and for an n ring nfets 0.34 um outside the nwell.
+    # Sides left out of metal_sides carry li1 only, so that met1 may cross them.
     outer = db.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
     inner = grown(outer, -width)
     ring = Ring(outer, inner)
@@ -511,7 +490,7 @@ def guard_ring(cell, kind, x0, y0, x1, y1, width=TAP_WIDTH, metal=True,
     return ring
 
 
-# ---- MIM capacitor -------------------------------------------------------------
+# ---- MIM capacitor -----------------------------------------------------------
 
 class Mim:
     """A MIM unit: capm, its met3 bottom plate and met4 top plate (DBox each)."""
@@ -521,12 +500,9 @@ class Mim:
 
 
 def mim(cell, w, l, x=0.0, y=0.0, plate=(0.0, 0.0, 0.0, 0.0), top_plate=None):
-    """sky130_fd_pr__cap_mim_m3_1 of w x l um; (x, y) is the lower left corner of
-    capm. The met3 bottom plate encloses capm by 0.14 um, plus the extra widths in
-    'plate' (left, bottom, right, top) where the caller lands via2 (keep via2 0.1
-    um off capm). The met4 top plate covers capm and is joined to it by a via3
-    array; top_plate gives its extent when it must differ. A different bottom
-    plate must stay 1.2 um away, other met3 1.34 um from capm."""
+    """sky130_fd_pr__cap_mim_m3_1 of w x l um, capm's lower left corner at (x, y)."""
+    # Keep via2 0.1 um off capm, a different bottom plate 1.2 um away and other met3 1.34 um
+    # from capm.
     capm = box(cell, "capm", x, y, x + w, y + l)
     left, bottom, right, top = plate
     m = MIM_METAL3_OVER_CAPM
@@ -537,7 +513,7 @@ def mim(cell, w, l, x=0.0, y=0.0, plate=(0.0, 0.0, 0.0, 0.0), top_plate=None):
     return Mim(capm, plate_box, top_box)
 
 
-# ---- kit standard cells --------------------------------------------------------
+# ---- kit standard cells ------------------------------------------------------
 
 _KIT = {}
 
@@ -558,8 +534,7 @@ def kit_cell(layout, name):
 
 
 def kit_pins(layout, name):
-    """{pin: [DBox]} of a kit cell in its own coordinates: li1 pin shapes, and the
-    met1 rails (VPWR, VGND)."""
+    """Pin shapes of a kit cell in its own coordinates, rails included."""
     cell = kit_cell(layout, name)
     pins = {}
     for metal in ("li1", "met1"):
@@ -588,10 +563,8 @@ class Placed:
 
 
 def place_kit_cell(cell, name, x=0.0, y=0.0, flip=False, mirror=False):
-    """Place a kit standard cell with its lower left corner (outline) at (x, y);
-    flip mirrors it about its horizontal centre line (VPWR at the bottom), mirror
-    about its vertical one. hd cells carry no taps: place tapvpwrvgnd_1 within
-    15 um of every diffusion."""
+    """Kit standard cell with its outline's lower left corner at (x, y)."""
+    # hd cells carry no taps: place tapvpwrvgnd_1 within 15 um of every diffusion
     layout = cell.layout()
     child = kit_cell(layout, name)
     width = kit_width(layout, name)

@@ -15,19 +15,15 @@ NAME = "stage"
 PORTS = ("inp inn outp outn refp refn vcmi ib ps psb pse pseb pa pab pae paeb lat c1 c0 "
          "vdd vss").split()
 
-# The MDAC sits at the origin. The OTA is mirrored about x and placed above it,
-# so that its inputs face the summing-node drops at the MDAC's top edge and its
-# outputs and CMFB clocks lie at the far end. The comparators and the encoder
-# row sit under the MDAC's bus. Shared nets run on met3 spines beside the MDAC
-# and reach the blocks on met2 (met1 for the supplies); the OTA outputs come
-# down both sides on met4.
+# The OTA is mirrored about x above the MDAC, so that its inputs face the summing-node drops.
+# Shared nets run on met3 spines beside the MDAC and reach the blocks on met2.
 
-# ---- placement (um) ------------------------------------------------------------
+# ---- placement (um) ----------------------------------------------------------
 OTA_SHIFT     = 81.9    # the OTA's own y maps to OTA_SHIFT - y
 CMP_X         = 25.0    # XCMPH centred at -CMP_X, XCMPL at CMP_X
 CMP_TOP       = -44.0   # top edge of both comparators and bottom of the encoder row
 
-# ---- OTA and summing nodes (um) ------------------------------------------------
+# ---- OTA and summing nodes (um) ----------------------------------------------
 SUM_Y         = 36.8    # met4 jog from the MDAC drops to the OTA inputs
 SUM_WIDTH     = 0.5
 IB_Y          = 34.0
@@ -42,13 +38,13 @@ OTA_PORT_RUN  = 3.0
 OTA_VDD_Y     = 50.0
 OTA_VSS_Y     = 75.0
 
-# ---- MDAC (um) -----------------------------------------------------------------
+# ---- MDAC (um) ---------------------------------------------------------------
 MDAC_RAIL_NETS = ("vdd", "ps", "psb", "pa", "pab")
 MDAC_VSS_Y    = 0.0
 STUB_CLEAR    = 0.8     # between the stubs chosen for neighbouring spines
 TOP_TAPS      = {"vcmi": 34.6, "pseb": 35.3, "pse": 36.0}
 
-# ---- spines (um) ---------------------------------------------------------------
+# ---- spines (um) -------------------------------------------------------------
 # x and width of each met3 spine
 SPINES = {
     "vss":  (-46.2, 0.8),
@@ -65,7 +61,7 @@ SPINES = {
 }
 EDGE_X        = 54.8    # inp and inn end here, outside the spines
 
-# ---- encoder (um) --------------------------------------------------------------
+# ---- encoder (um) ------------------------------------------------------------
 # Every pin rises on met2 to a met3 track of its net. The DAC selects and refn
 # climb into the MDAC's bus through gaps between its own met2 stubs.
 ROW_X         = -12.65
@@ -107,7 +103,7 @@ CONTACTS = {
     "inv_2":  {"A": (0.23, 1.19), "Y": (0.69, 1.19)},
 }
 
-# ---- comparators (um, in the comparator's own coordinates) ---------------------
+# ---- comparators (um, in the comparator's own coordinates) -------------------
 CMP_Q_X       = 1.2     # q leaves its track upwards on met2
 CMP_QB_TURN   = 15.9    # qb crosses the kit row on met3 and turns to met2 here
 CMP_VSS_Y     = 2.0
@@ -125,11 +121,8 @@ CMP_RUN_PITCH = 0.7
 CMP_LAT_Y     = -0.88
 CMP_LAT_VIA   = -0.53
 CMP_LAT_LINE  = -6.2
-# in and th leave both sides of each comparator on met2, rise on met4 where
-# their met3 pads clear the capacitors, and drop onto met3 lines under the
-# comparators; refp and refn reach the lines down their spines, inp and inn
-# down met3 risers outside the spines. The line and the riser give the
-# via3 pads their area, so the pads stay narrow.
+# in and th leave each comparator on met2, rise on met4 clear of the capacitors and drop onto
+# met3 lines under the comparators; line and riser give the via3 pads their area.
 CMP_RISER_X   = {"in": 11.9, "th": 12.7}
 CMP_LINES     = {"refp": -7.0, "inp": -7.7, "refn": -8.4, "inn": -9.1}
 CMP_NETS      = {"h": {"inp": "inp", "thp": "refp", "inn": "inn", "thn": "refn"},
@@ -137,7 +130,7 @@ CMP_NETS      = {"h": {"inp": "inp", "thp": "refp", "inn": "inn", "thn": "refn"}
 IN_RISER_X    = 55.4
 
 
-# ---- drawing helpers -----------------------------------------------------------
+# ---- drawing helpers ---------------------------------------------------------
 
 def hline(cell, y, x0, x1, layer="met2", width=0.28):
     return prims.box(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
@@ -218,8 +211,8 @@ class Tracks:
         self.span[net] = (min(low, x), max(high, x))
 
     def drop(self, cell, net, x):
-        """via2 from the track down to met2 at x. Drops of one net closer than
-        their pads allow are bridged on met2."""
+        """via2 from the track down to met2 at x."""
+        # drops of one net closer than their pads allow are bridged on met2
         via(cell, x, self.y[net], "met2", "met3")
         for other in self.drops.setdefault(net, []):
             if abs(other - x) < 0.6:
@@ -232,7 +225,7 @@ class Tracks:
             hline(cell, self.y[net], low - 0.37, high + 0.37, "met3", TRACK_WIDTH)
 
 
-# ---- OTA -----------------------------------------------------------------------
+# ---- OTA ---------------------------------------------------------------------
 
 def draw_summing_nodes(cell, ports):
     """sump to the OTA's inn and sumn to its inp, as mirror images on met4."""
@@ -247,8 +240,7 @@ def draw_summing_nodes(cell, ports):
 
 
 def draw_outputs(cell, ports, switch_end, labels):
-    """Outputs off their risers on met4, down both sides and in on the MDAC's
-    feedback-switch stubs."""
+    """Outputs off their risers on met4, down both sides to the feedback stubs."""
     end, y = switch_end
     for side, net in ((-1, "outp"), (1, "outn")):
         _, riser = ports[net]
@@ -289,11 +281,10 @@ def draw_ib(cell, ports, labels):
     labels.append(("met3", hline(cell, IB_Y, x, IB_END, "met3", 0.3), "ib"))
 
 
-# ---- MDAC ----------------------------------------------------------------------
+# ---- MDAC --------------------------------------------------------------------
 
 def left_stubs(mdac_cell):
-    """{left end x: [y]} of the met2 stubs that end on the MDAC's left rails and
-    signal lines."""
+    """Met2 stubs that end on the MDAC's left rails and signal lines."""
     layout = mdac_cell.layout()
     ends = {}
     left = mdac.COLUMN_X
@@ -313,8 +304,7 @@ def line_end(key):
 
 
 def draw_mdac_left(cell, mdac_cell, spines, labels):
-    """Rails, refp, inp and inn of the MDAC; returns the end of the stub that
-    joins outp to its feedback switch."""
+    """Rails, refp, inp and inn of the MDAC."""
     stubs = left_stubs(mdac_cell)
 
     # rail nets: the highest stub of each that keeps clear of those taken
@@ -339,8 +329,7 @@ def draw_mdac_left(cell, mdac_cell, spines, labels):
 
 
 def draw_mdac_top(cell, mdac_cell, spines):
-    """pse, pseb and vcmi from the outermost of their stubs on the upper gate
-    row's p side, up into the gap under the OTA and left to their spines."""
+    """pse, pseb and vcmi from the upper gate row up and left to their spines."""
     layout = mdac_cell.layout()
     stubs = {net: [] for net in TOP_TAPS}
     for shape in mdac_cell.shapes(prims.layer_index(layout, "met2")).each():
@@ -360,7 +349,7 @@ def mdac_line(net):
     return mdac.LINES[net] if net in mdac.LINES else mdac.bus_y(net)
 
 
-# ---- encoder -------------------------------------------------------------------
+# ---- encoder -----------------------------------------------------------------
 
 def pin_contact(cell, point):
     """mcon on a kit pin's li1, with met1 and met2 pads over it."""
@@ -418,7 +407,7 @@ def draw_encoder(cell, tracks, spines, labels, bar_bottom):
     hline(cell, y, spines.tap(cell, "vdd", y, "met1"), ROW_X + 0.1, "met1", 0.48)
 
 
-# ---- comparators ---------------------------------------------------------------
+# ---- comparators -------------------------------------------------------------
 
 def draw_outputs_up(cell, transforms, tracks):
     """q straight up on met2; qb over the kit row on met3, then on met2."""
@@ -437,9 +426,8 @@ def draw_outputs_up(cell, transforms, tracks):
 
 
 def draw_axis_rails(cell, transforms, spines):
-    """psb, pab, pseb and vcmi up the axis to met4 runs over to their spines.
-    The stacks' pads are 0.4 x 0.6 um, so that they keep within 0.56 um of the
-    axis and still meet the met3 and met4 minimum areas."""
+    """psb, pab, pseb and vcmi up the axis to met4 runs over to their spines."""
+    # 0.4 x 0.6 um pads keep within 0.56 um of the axis and meet the met3 and met4 minimum areas
     y = CMP_RUN_Y0
     for key in ("h", "l"):
         transform = transforms[key]
@@ -467,8 +455,7 @@ def draw_axis_rails(cell, transforms, spines):
 
 
 def draw_lat(cell, transforms):
-    """lat from the p side's lat line to the axis, down on met3 to a line under
-    both comparators; returns the line."""
+    """lat from the p side's lat line down the axis to a line under both comparators."""
     for transform in transforms.values():
         line = transform * db.DPoint(cmp.LAT_LINE, CMP_LAT_Y)
         axis = transform * db.DPoint(0.0, CMP_LAT_Y)
@@ -483,8 +470,7 @@ def draw_lat(cell, transforms):
 
 
 def draw_sides(cell, cmp_cell, transforms, spines):
-    """Supplies and the lower clock rails: from XCMPH's outer side to the
-    spines, and across the middle from XCMPH to XCMPL."""
+    """Supplies and the lower clock rails, out to the spines and across the middle."""
     high, low = transforms["h"], transforms["l"]
     rail = pins(cmp_cell)["ps"][1].left
     runs = [(net, local_y, "met1", cmp.RING_X, 0.5) for net, local_y in (("vss", CMP_VSS_Y), ("vdd", CMP_VDD_Y))]
@@ -539,7 +525,7 @@ def draw_done(cell, transforms, tracks):
         tracks.drop(cell, net, top.x)
 
 
-# ---- cell ----------------------------------------------------------------------
+# ---- cell --------------------------------------------------------------------
 
 def draw(layout):
     cell = layout.create_cell(NAME)

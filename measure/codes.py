@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # codes.py  Converter codes against the ideal transfer
 # ------------------------------------------------------------------------------
+
 import math
 
 import numpy as np
@@ -13,6 +14,7 @@ class MeasureError(Exception):
     """A measurement that cannot be made: missing or garbled input. Never a pass."""
 
 
+# ---- ideal transfer ----------------------------------------------------------
 def ideal_code(v, vref=VREF):
     """Ideal code of a differential input v (volts, scalar or array)."""
     v = np.asarray(v, dtype=float)
@@ -23,6 +25,7 @@ def ideal_code(v, vref=VREF):
     return np.clip(np.floor((v / vref + 1.0) * 2 ** (BITS - 1)), 0, 2 ** BITS - 1).astype(int)
 
 
+# ---- waveforms ---------------------------------------------------------------
 def crossings(t, y, level, edge):
     """Times where y crosses level, by linear interpolation. edge: 'rise' or 'fall'."""
     t = np.asarray(t, dtype=float)
@@ -76,6 +79,7 @@ def code_errors(vin, codes, vref=VREF):
     return err, int(np.max(np.abs(err)))
 
 
+# ---- run record --------------------------------------------------------------
 class Record:
     """One linearized transistor run (ngspice wrdata, wr_singlescale, wr_vecnames)."""
 
@@ -104,12 +108,9 @@ class Record:
             raise MeasureError(f"run record has no column {name!r}") from None
 
 
+# ---- figures -----------------------------------------------------------------
 def converter_figures(rec, vdd, period, latency, first, count, vref=VREF):
-    """The conv bench's figures from one record.
-
-    first: index of the first counted sample (start-up periods before it); count: samples counted.
-    Returns a dict of figures and per-sample arrays.
-    """
+    """The conv bench's figures and per-sample arrays, over count samples from index first."""
     half = vdd / 2.0
     t_s = crossings(rec.t, rec["pse1"], half, "fall")      # stage-1 sampling instants
     t_r = crossings(rec.t, rec["dclk"], half, "rise")      # logic clock edges
@@ -158,12 +159,9 @@ def converter_figures(rec, vdd, period, latency, first, count, vref=VREF):
 
 
 def tracking_lag(t, vdiff, t_s, codes, vref=VREF, span=(-1.0e-9, 2.0e-9), step=0.01e-9):
-    """Lag of the held sample behind the input at the sampling instants, in seconds.
-
-    The ideal instant of the rows is never moved. This is a diagnostic: the shift d that makes
-    the codes' mid-points agree best (least squares, in LSB) with the input at t_s - d. A positive
-    figure means the converter holds the input of that much earlier.
-    """
+    """Lag of the held sample behind the input at the sampling instants, in seconds."""
+    # A diagnostic, the ideal instant of the rows is never moved: the shift d that fits the codes'
+    # mid-points best (least squares, in LSB) to the input at t_s - d. Positive is an earlier input.
     codes = np.asarray(codes, dtype=float)
     t_s = np.asarray(t_s, dtype=float)
     if codes.shape != t_s.shape or codes.size < 4:

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # residue.py  First-stage residue error from the residue bench
 # ------------------------------------------------------------------------------
+
 import os
 import sys
 
@@ -14,6 +15,7 @@ LEVELS = 28      # 24 even levels and 4 beside the trip points found
 VCM = 0.9        # the references' mean, where the output common mode belongs
 
 
+# ---- residue and common mode -------------------------------------------------
 def stage_d(c1, c0):
     """D of a stage's code: 10 -> +1, 01 -> 0, 00 -> -1; 11 cannot leave a stage and is an error."""
     c1 = np.asarray(c1, dtype=int)
@@ -49,6 +51,7 @@ def common_mode_error_mv(vcm, target=VCM):
     return float(np.max(np.abs(vcm - target)) * 1e3)
 
 
+# ---- run record --------------------------------------------------------------
 END_LEVEL = 0.9   # share of vdd on p2e's falling edge where the residue is read
 
 
@@ -71,6 +74,7 @@ def levels_from_record(rec, vdd, first=FIRST, count=LEVELS):
     return vin, vres, stage_d(c1, c0), vcm
 
 
+# ---- bench figures -----------------------------------------------------------
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))

@@ -1,11 +1,7 @@
-"""Spectrum of a coherent record: SNDR, SFDR and ENOB (for the model's sndr rows).
+# ------------------------------------------------------------------------------
+# spectrum.py  SNDR, SFDR and ENOB of a coherent record
+# ------------------------------------------------------------------------------
 
-The record holds an integer number of input cycles M in N samples (coherent sampling, M and N
-coprime), so no window is used: the tone is bin M, DC is bin 0, and every other bin up to N/2 is
-noise and distortion.
-
-    SNDR = 10 log10(P_signal / P_rest)
-"""
 import math
 
 import numpy as np
@@ -26,6 +22,8 @@ def coherent_bin(n, fs, fin):
 
 def sndr_db(x, m):
     """SNDR of record x with its tone in bin m, in dB; also SFDR (dB) as a second value."""
+    # coherent record, no window: the tone is bin m, DC bin 0, every other bin up to N/2 is noise
+    # and distortion, SNDR = 10 log10(P_signal / P_rest)
     x = np.asarray(x, dtype=float)
     n = len(x)
     if n < 8 or not np.all(np.isfinite(x)):

@@ -6,8 +6,9 @@
 // Per sample (differential volts, Vref = v(refp) - v(refn)):
 //   input network:  v0 = vin - tau(vin) * dvin/dt            first-order tracking lag of the input
 //                   tau(v) interpolated between tau_lo (v = -Vref), tau_mid (0), tau_hi (+Vref)
-//   stage k = 1..7: v  = v + n_k * N(0, 1)                   kT/C of the sampling network and the
-//                                                            OTA noise, referred to the stage input
+//   stage k = 1..7: v  = v + n_k * N(0, 1)                   the sampling network's and the OTA's
+//                                                            noise (.noise), referred to the stage
+//                                                            input
 //                   hi = v > th_hi[k],  lo = v > th_lo[k]     comparator thresholds with offsets
 //                   D  = +1 (hi.lo), 0 (hi xor lo), -1 (neither); code = D + 1
 //                   r  = g[k] * v - h[k] * D * Vref           closed-loop gain (residue slope) and
@@ -18,7 +19,8 @@
 //   final bit:      c8 = v > th8
 //
 // Parameters are read from a text file of `name value` lines (model/char writes it); a name that
-// is missing is an error, never a default.
+// is missing is an error, never a default, and so is a noise figure that is not above zero while
+// the noise is on.
 
 `timescale 1ns / 1ps
 
@@ -72,6 +74,9 @@ module bilby_pipeline;
       n_rms[k] = param(fd, $sformatf("n%0d", k));
     end
     $fclose(fd);
+    if (noise)
+      for (int k = 1; k <= 7; k++)
+        if (!(n_rms[k] > 0.0)) $fatal(1, "model: stage %0d noise %g with the noise on", k, n_rms[k]);
     noise_on = noise;
     seed = s;
     loaded = 1;

@@ -1,19 +1,8 @@
-// bilby-range: delay alignment and digital correction (architecture, Blocks: Correction logic).
-//
-// c[2k-1:2k-2] is stage k's code (k = 1..7) in {00, 01, 10}, read as D_k + 1 in {0, 1, 2};
-// c[14] is the final comparator's bit. For one input sample,
-//     d = sum_k (D_k + 1) * 2^(7-k) + c8        (0 .. 255)
-//
-// Timing (architecture, Timing): odd stages decide early in p2, even stages and the final bit early
-// in p1. dclk follows the converter clock (rising at the start of p1), so odd stages' codes are
-// captured on its rising edge and even stages' on its falling edge, each about half a period away
-// from any code change. Counted in rising edges of dclk after the period whose p1 sampled the
-// input: stage 1's code is captured at edge 1, stage 2's on the falling edge before edge 2, ...,
-// the final bit on the falling edge before edge 5. Delay lines line all eight up at edge 5 and the
-// sum is registered at edge 6: the latency is LATENCY = 6 periods, fixed.
-//
-// A code of 11 never leaves a stage (its encoder cannot form it); should one arrive, the sum is
-// held at 255 rather than wrapping. Reset is asynchronous, active low, and clears every register.
+// -----------------------------------------------------------------------------
+// bilby_correct.sv  Delay alignment and digital correction
+// -----------------------------------------------------------------------------
+// d = sum_k (D_k + 1) * 2^(7-k) + c8, where c[2k-1:2k-2] is stage k's code, read as D_k + 1, and
+// c[14] is the final bit. The latency is 6 periods, fixed.
 
 `timescale 1ns / 1ps
 
@@ -25,6 +14,7 @@ module bilby_correct (
 );
   localparam int LATENCY = 6;
 
+  // ---- capture ---------------------------------------------------------------
   // Capture banks: odd stages (1, 3, 5, 7) on the rising edge, even stages (2, 4, 6) and the final
   // bit on the falling edge, then into the rising-edge domain half a period later.
   logic [1:0] odd_q [4];   // odd_q[i] = stage 2i+1
@@ -61,7 +51,8 @@ module bilby_correct (
     end
   end
 
-  // Alignment. After rising edge 5 of a sample: c8_q holds its final bit; stage 7 (odd_q[3]) and
+  // ---- alignment -------------------------------------------------------------
+  // After rising edge 5 of a sample: c8_q holds its final bit; stage 7 (odd_q[3]) and
   // stage 6 (even_q[2]) were captured one edge earlier, stages 5 and 4 two, 3 and 2 three, 1 four.
   // Stage k therefore waits (9 - k) / 2 edges (rounded down) in a delay line.
   logic [1:0] s1_d [4];  // stage 1, 4 edges
@@ -103,8 +94,9 @@ module bilby_correct (
     end
   end
 
-  // After edge 5 every term below belongs to the same input sample; the bench checks this edge by
-  // edge against a reference model of the pipeline's timing.
+  // ---- sum -------------------------------------------------------------------
+  // After edge 5 every term below belongs to the same input sample. A code of 11 never leaves a
+  // stage; should one arrive, d holds at 255 rather than wrapping.
   logic [8:0] sum;
   always_comb begin
     sum = {1'b0, s1_d[3], 6'b0}

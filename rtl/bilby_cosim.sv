@@ -1,5 +1,7 @@
-// bilby-range: the correction logic as ngspice's d_cosim sees it (one input vector, one output
-// vector; kit notes). in = {rst_n, clk, c[14:0]}, out = d[7:0]. Only the transistor run uses it.
+// -----------------------------------------------------------------------------
+// bilby_cosim.sv  Correction logic as d_cosim sees it
+// -----------------------------------------------------------------------------
+// ngspice's d_cosim wants one input vector and one output vector. Only the transistor run uses it.
 
 `timescale 1ns / 1ps
 

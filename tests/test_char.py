@@ -1,4 +1,7 @@
-"""Tests of the model characterization's fitting (model/char/char.py)."""
+# ------------------------------------------------------------------------------
+# test_char.py  Known answers of the model characterization's measurements
+# ------------------------------------------------------------------------------
+import math
 import numpy as np
 import pytest
 
@@ -24,18 +27,6 @@ def test_settling_error_fraction():
     assert char.settling_error(r_long, 0.998 * r_long) == pytest.approx(1 - 1 / 0.998, abs=1e-12)
     with pytest.raises(MeasureError):
         char.settling_error(r_long, np.zeros_like(r_long))
-
-
-def test_trip_point_both_directions_and_failures():
-    vin = np.arange(-0.03, 0.031, 0.001) + 0.125
-    q = (vin > 0.1305).astype(int)
-    assert char.trip_point(vin, q) == pytest.approx(0.1305, abs=1e-9)
-    q2 = (vin > 0.1195).astype(int)
-    assert char.trip_point(vin, q2) == pytest.approx(0.1195, abs=1e-9)
-    with pytest.raises(MeasureError):
-        char.trip_point(vin, np.zeros_like(q))          # never trips
-    with pytest.raises(MeasureError):
-        char.trip_point(vin[::-1], q[::-1])            # falling staircase
 
 
 def test_array_capacitance_from_netlist():
@@ -66,3 +57,87 @@ def test_array_capacitance_garbled_unit_fails():
         char.array_capacitance(text)
     with pytest.raises(MeasureError):
         char.array_capacitance(".subckt ota a b\n.ends\n")
+
+
+# ---- noise ---------------------------------------------------------------------
+
+def test_ktc_noise_known_answer():
+    # 2 kT / 600 fF at 27 C: 117.5 uV differential
+    assert char.ktc_noise(600e-15, 27.0) == pytest.approx(117.45e-6, rel=1e-3)
+    assert char.ktc_noise(300e-15, 27.0) == pytest.approx(math.sqrt(2) * 117.45e-6, rel=1e-3)
+
+
+def test_stage_noise_refers_the_ota_through_the_gain():
+    assert char.stage_noise(100e-6, 200e-6, 2.0) == pytest.approx(141.42e-6, rel=1e-4)
+    # the arguments swapped give another answer, so a swap is seen
+    assert char.stage_noise(200e-6, 100e-6, 2.0) == pytest.approx(206.16e-6, rel=1e-4)
+    with pytest.raises(MeasureError):
+        char.stage_noise(100e-6, 200e-6, 0.0)
+
+
+def test_held_less_sampling():
+    assert char.held_less_sampling(5e-6, 3e-6) == pytest.approx(4e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        char.held_less_sampling(3e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        char.held_less_sampling(3e-6, 3e-6)
+
+
+def test_printed_figure_takes_the_last_and_fails_on_bad_values():
+    text = "sample_noise_uv = 90.5\nother = 1\nsample_noise_uv = 105.486\n"
+    assert char.printed_figure(text, "sample_noise_uv") == pytest.approx(105.486)
+    for bad in ("sample_noise_uv = 0\n", "sample_noise_uv = nan\n", "sample_noise_uv = -3\n",
+                "sample_noise_uv = 1.0e\n", "sample_noise_uv_x = 5\n", ""):
+        with pytest.raises(MeasureError):
+            char.printed_figure(bad, "sample_noise_uv")
+
+
+# ---- comparator trip points and their spread -----------------------------------
+
+def test_trip_points_read_and_checked():
+    centers = {"hi": 0.125, "lo": -0.125}
+    text = "trip hi 0.12582\ntrip lo -0.125664\n"
+    trips = char.trip_points(text, centers)
+    assert trips == {"hi": pytest.approx(0.12582), "lo": pytest.approx(-0.125664)}
+    with pytest.raises(MeasureError):
+        char.trip_points("trip hi 0.12582\n", centers)                 # lo missing
+    with pytest.raises(MeasureError):
+        char.trip_points("trip hi 0.12582\ntrip lo x\n", centers)     # garbled
+    resolution = 2 * char.TRIP_WINDOW / 2 ** char.TRIP_STEPS
+    window = char.TRIP_WINDOW
+    for edge in (0.125 + window - resolution / 2, 0.125 - window + resolution / 2):
+        with pytest.raises(MeasureError):
+            char.trip_points(f"trip hi {edge}\ntrip lo -0.125\n", centers)
+
+
+def test_offset_sigma_known_answer():
+    # squares sum to 7 over 8 values: 10 mV with n - 1, 9.35 mV with n
+    trips = 0.125 + 0.010 * np.array([-1.5, -1.0, -0.5, 0.0, 0.0, 0.5, 1.0, 1.5])
+    assert char.offset_sigma(trips) == pytest.approx(0.010, rel=1e-9)
+    # about the mean: a common shift changes nothing
+    assert char.offset_sigma(trips + 0.02) == pytest.approx(0.010, rel=1e-9)
+    with pytest.raises(MeasureError):
+        char.offset_sigma(trips[:7])
+    with pytest.raises(MeasureError):
+        char.offset_sigma(np.full(24, 0.125))
+
+
+def test_mismatch_header():
+    header = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n"
+    text = char.mismatch_header(header, 11)
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".param MC_PR_SWITCH=0" in text
+    assert ".option seed=11 " in text and "seed=1 " not in text
+    with pytest.raises(MeasureError):
+        char.mismatch_header(header.replace(".param MC_MM_SWITCH=0\n", ""), 11)
+    with pytest.raises(MeasureError):
+        char.mismatch_header(header.replace(".option seed=1 \n", ""), 11)
+
+
+def test_trip_deck_has_every_comparator_and_its_search():
+    text = char._trip_deck("* header\n", ".subckt cmp a b\n.ends\n",
+                           [("hi", "refp", "refn", 0.125), ("fin", "vcmi", "vcmi", 0.0)])
+    assert "X_hi inp_hi inn_hi refp refn vcmi" in text
+    assert "X_fin inp_fin inn_fin vcmi vcmi vcmi" in text
+    assert "let bot_hi = 0.045000" in text and "let top_fin = 0.080000" in text
+    assert text.count("alter vd_") == 2 and "INSTANCES" not in text and "\nSEARCH" not in text

@@ -1,10 +1,14 @@
-"""Tests of measure/codes.py: known answers, both orders of unequal values, garbled inputs."""
+# ------------------------------------------------------------------------------
+# test_codes.py  Known answers of the conv bench's measurements
+# ------------------------------------------------------------------------------
+
 import numpy as np
 import pytest
 
 from measure import codes as mc
 
 
+# ---- helpers -----------------------------------------------------------------
 def test_ideal_code_known_points():
     # -Vref -> 0, 0 -> 128, one LSB (3.90625 mV) below 0 -> 127, just under +Vref -> 255
     assert mc.ideal_code(-0.5) == 0
@@ -58,6 +62,7 @@ def test_code_errors_picks_largest_either_order():
         mc.code_errors(vin, [128])
 
 
+# ---- converter figures -------------------------------------------------------
 def _write_record(path, t, cols):
     names = list(cols)
     with open(path, "w") as f:
@@ -135,6 +140,7 @@ def test_record_missing_or_garbled_file(tmp_path):
         mc.Record(p)
 
 
+# ---- tracking lag ------------------------------------------------------------
 def _sine_codes(lag, n=100):
     fs, fin = 25e6, 3.25e6
     t = np.arange(0, (n + 2) / fs, 0.01e-9)

@@ -6,7 +6,7 @@ import pytest
 
 from benches import deck
 
-# ---- a deck on a flat extracted stage -------------------------------------------
+# ---- a deck on a flat extracted stage ----------------------------------------
 DECK = """* test deck
 .include $ROOT/ip/mdac.spice
 .include $ROOT/ip/stage.spice

@@ -37,7 +37,7 @@ def params(fields):
     return dict(field.split("=") for field in fields if "=" in field)
 
 
-# ---- merged fingers -------------------------------------------------------------
+# ---- merged fingers ----------------------------------------------------------
 def test_parallel_fingers_become_one(tmp_path):
     status, path = run(tmp_path)
     assert status == 0
@@ -98,7 +98,7 @@ def test_counts_are_printed(tmp_path, capsys):
     assert "wiring 0.6770 fF -> 0.6770 fF" in printed
 
 
-# ---- errors --------------------------------------------------------------------
+# ---- errors ------------------------------------------------------------------
 def test_garbled_line_fails(tmp_path, capsys):
     with open(CASE) as f:
         text = f.read().replace("as=0.87 ps=6.58 w=3", "as=0.87 ps 6.58 w=3")

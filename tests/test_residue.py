@@ -1,10 +1,14 @@
-"""Tests of measure/residue.py."""
+# ------------------------------------------------------------------------------
+# test_residue.py  Known answers of the residue measurement
+# ------------------------------------------------------------------------------
+
 import numpy as np
 import pytest
 
 from measure import residue as mr
 
 
+# ---- residue error -----------------------------------------------------------
 def test_stage_d_mapping():
     assert list(mr.stage_d([1, 0, 0], [0, 1, 0])) == [1, 0, -1]
     with pytest.raises(mr.MeasureError):
@@ -43,6 +47,7 @@ def test_garbled_inputs_fail():
         mr.residue_error_mv([0.1, 0.2], [0.2, float("nan")], [0, 0])
 
 
+# ---- run record --------------------------------------------------------------
 def _record(tmp_path, levels, gain=2.0, missing=None, cm=0.9):
     """A made-up residue run: one level a period, ideal stage of the given gain."""
     vdd, n_per, per = 1.8, 10 + len(levels) + 1, 80    # 80 points a period, 0.5 ns apart
@@ -80,8 +85,7 @@ def test_levels_from_record_known_gain_error(tmp_path):
 
 
 def test_residue_read_before_the_next_stage_kicks(tmp_path, monkeypatch):
-    """The residue is read where p2e's fall crosses 90% of vdd, not at 50%: a kick on o1p that
-    starts after the 90% point and before the 50% point must not be seen."""
+    """A kick on o1p between p2e's 90% and 50% points must not be seen."""
     levels = [-0.4, 0.0, 0.4]
     rec = _record(tmp_path, levels)
     i = np.arange(len(rec.t)) % 80

@@ -1,4 +1,7 @@
-"""Tests of measure/spectrum.py."""
+# ------------------------------------------------------------------------------
+# test_spectrum.py  Known answers of the spectrum measurement
+# ------------------------------------------------------------------------------
+
 import numpy as np
 import pytest
 

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
 # char.py  Block characterization for the pipeline model
 # ------------------------------------------------------------------------------
+import copy
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, ROOT)
 
 from benches import deck  # noqa: E402
-from measure.codes import MeasureError, Record, crossings, logic_levels, sample_at  # noqa: E402
+from measure.codes import MeasureError, Record  # noqa: E402
 from measure.residue import levels_from_record  # noqa: E402
 
 CHAR = os.path.join(ROOT, "model", "char")
@@ -25,7 +27,23 @@ LEVELS = 24
 VSAT = 0.6
 MIM_F_PER_UM2 = 2e-15
 MIM_DW_UM = 0.15
+LONG_PERIOD = 160e-9
 
+# comparator search: +/-80 mV about the nominal threshold, halved 9 times (0.31 mV)
+TRIP_WINDOW = 0.08
+TRIP_STEPS = 9
+
+# offset spread: +Vref/4 comparators under seeded mismatch in one run
+SPREAD_COUNT = 24
+SPREAD_SEED = 11
+
+# stage 7's columns in stage.dat under the names that the residue reader takes
+STAGE7_COLUMNS = {"o1p": "o7p", "o1n": "o7n", "s1c1": "s7c1", "s1c0": "s7c0"}
+
+
+# ==============================================================================
+# Fits and figures
+# ==============================================================================
 
 def fit_stage(vin, vres, d, vref=VREF):
     """Least-squares g, h and offset of r = g v - h D Vref + o."""
@@ -45,20 +63,6 @@ def settling_error(r_short, r_long):
     if den <= 0:
         raise MeasureError("settling fit: the long residue does not vary")
     return 1.0 - float(np.dot(r_short, r_long)) / den
-
-
-def trip_point(vin, q):
-    """Input level where q goes from 0 to 1 (midway between the last 0 and the first 1 of a
-    rising staircase); fails unless q is 0 at the bottom and 1 at the top."""
-    vin = np.asarray(vin, dtype=float)
-    q = np.asarray(q, dtype=int)
-    if len(vin) < 3 or np.any(np.diff(vin) <= 0):
-        raise MeasureError("trip point: the staircase must rise")
-    if q[0] != 0 or q[-1] != 1:
-        raise MeasureError("trip point: the comparator does not change over the staircase")
-    first_one = int(np.argmax(q == 1))
-    last_zero = int(len(q) - 1 - np.argmax(q[::-1] == 0))
-    return 0.5 * (vin[last_zero] + vin[first_one])
 
 
 def array_capacitance(netlist_text):
@@ -85,16 +89,99 @@ def array_capacitance(netlist_text):
     return c
 
 
+def ktc_noise(c_side, temp_c):
+    """Differential kT/C of two sides of c_side each: sqrt(2 kT / C)."""
+    return math.sqrt(2 * K_BOLTZMANN * (temp_c + 273.15) / c_side)
+
+
+def stage_noise(sample_rms, ota_output_rms, gain):
+    """Input-referred noise of a stage: the sampled noise and the OTA's output noise over g."""
+    if not gain > 0:
+        raise MeasureError(f"stage gain {gain} cannot refer noise to the input")
+    return math.sqrt(sample_rms ** 2 + (ota_output_rms / gain) ** 2)
+
+
+def held_less_sampling(held_rms, sample_rms):
+    """The OTA network's part of what the next stage holds: its own sampling noise taken out."""
+    if not held_rms > sample_rms:
+        raise MeasureError(f"the next stage holds {held_rms * 1e6:.1f} uV, no more than its own "
+                           f"sampling noise {sample_rms * 1e6:.1f} uV")
+    return math.sqrt(held_rms ** 2 - sample_rms ** 2)
+
+
+def printed_figure(text, name):
+    """The last `name = value` a deck printed; fails when it is missing, not a number or not
+    above zero (a noise figure of zero means the analysis did not run)."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        raise MeasureError(f"no {name} printed")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {found[-1]}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} = {found[-1]}: no usable figure")
+    return value
+
+
+def trip_points(text, centers, window=TRIP_WINDOW, steps=TRIP_STEPS):
+    """`trip NAME VOLTS` lines of the search deck, one for each name in centers. A search that
+    ends at its window's edge has not found the trip point and fails."""
+    found = {m.group(1): m.group(2) for m in re.finditer(r"^trip\s+(\S+)\s+(\S+)\s*$", text, re.M)}
+    resolution = 2 * window / 2 ** steps
+    trips = {}
+    for name, center in centers.items():
+        if name not in found:
+            raise MeasureError(f"comparator {name}: no trip point printed")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise MeasureError(f"comparator {name}: trip point {found[name]!r}") from None
+        if not math.isfinite(value) or abs(abs(value - center) - window) < 2 * resolution \
+                or abs(value - center) > window:
+            raise MeasureError(f"comparator {name}: the search ended at {value * 1e3:.2f} mV, the "
+                               f"edge of its window {center * 1e3:.0f} +/- {window * 1e3:.0f} mV")
+        trips[name] = value
+    return trips
+
+
+def offset_sigma(trips):
+    """Sample standard deviation of the trip points about their mean; fails when there are too
+    few or when they are all alike, which means the mismatch did not act."""
+    values = np.asarray(list(trips), dtype=float)
+    if len(values) < 8:
+        raise MeasureError(f"offset spread from {len(values)} comparators; 8 or more needed")
+    sigma = float(np.std(values, ddof=1))
+    if not sigma > 1e-6:
+        raise MeasureError("every comparator trips at the same level: no mismatch was drawn")
+    return sigma
+
+
+def mismatch_header(header, seed):
+    """The bench's header with the kit's mismatch switch on and a fixed seed."""
+    text, switches = re.subn(r"(?mi)^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$",
+                             ".param MC_MM_SWITCH=1", header)
+    text, seeds = re.subn(r"(?mi)^\.option\s+seed\s*=\s*\d+", f".option seed={seed}", text)
+    if switches != 1 or seeds != 1:
+        raise MeasureError("the header has no single MC_MM_SWITCH and seed to turn mismatch on")
+    return text
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
 def _run(work, name, text):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, f"{name}.sp"), "w") as f:
         f.write(text)
+    start = time.time()
     with open(os.path.join(work, f"{name}.log"), "w") as log:
         r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log,
                            stderr=subprocess.STDOUT, timeout=30 * 60)
     if r.returncode != 0:
         raise MeasureError(f"characterization deck {name} failed; see {work}/{name}.log")
-    return work
+    return work, time.time() - start
 
 
 def _stage_deck(header, netlist, tper):
@@ -103,84 +190,68 @@ def _stage_deck(header, netlist, tper):
     return text.replace("TSTOP", f"{(10 + LEVELS + 1) * tper * 1e9:g}n")
 
 
-def _cmp_deck(header, netlist, tper, th, thp, thn):
-    text = deck.compose(os.path.join(CHAR, "cmp.sp"), header, netlist)
-    text = text.replace(".param tper=40n th=0.125", f".param tper={tper * 1e9:g}n th={th}")
-    text = text.replace("THP THN", f"{thp} {thn}").replace("THN THP", f"{thn} {thp}")
-    return text.replace("TSTOP", f"{(4 + 61 + 1) * tper * 1e9:g}n")
+def _trip_deck(header, netlist, comparators):
+    """comparators: (name, thp, thn, nominal threshold) each, searched side by side."""
+    instances, initial = [], []
+    for name, thp, thn, _ in comparators:
+        instances += [f"Vd_{name} d_{name} 0 0",
+                      f"Ep_{name} sp_{name} icm d_{name} 0 0.5",
+                      f"En_{name} sn_{name} icm d_{name} 0 -0.5",
+                      f"Rp_{name} sp_{name} inp_{name} 100",
+                      f"Rn_{name} sn_{name} inn_{name} 100",
+                      f"X_{name} inp_{name} inn_{name} {thp} {thn} vcmi ps psb pse pseb pa pab lat "
+                      f"q_{name} qb_{name} done_{name} vdd vss cmp"]
+        initial.append(f"v(q_{name})=0")
+    instances.append(".ic " + " ".join(initial))
+
+    search = ["setplot const"]
+    for name, _, _, center in comparators:
+        search += [f"let bot_{name} = {center - TRIP_WINDOW:.6f}",
+                   f"let top_{name} = {center + TRIP_WINDOW:.6f}"]
+    search += ["let step = 0", f"while step < {TRIP_STEPS}", "  setplot const"]
+    for name, *_ in comparators:
+        search += [f"  let mid_{name} = (bot_{name} + top_{name}) / 2",
+                   f"  alter vd_{name} dc = $&mid_{name}"]
+    search += ["  tran 20p 11.2n 0 0.1n", "  meas tran vdh find v(vdd) at=1n"]
+
+    # Each decision is read in the transient's plot and carried to the constants' plot as a
+    # variable: an if on a variable inside the loop is parsed before the variable exists.
+    for name, *_ in comparators:
+        search += [f"  meas tran qend_{name} find v(q_{name}) at=11.2n",
+                   f"  let up_{name} = qend_{name} gt 0.5 * vdh",
+                   f'  set up_{name} = "$&up_{name}"']
+    search += ["  setplot const"]
+    for name, *_ in comparators:
+        search += [f"  let top_{name} = top_{name} - (top_{name} - mid_{name}) * $up_{name}",
+                   f"  let bot_{name} = bot_{name} + (mid_{name} - bot_{name}) * (1 - $up_{name})"]
+    search += ["  destroy all", "  let step = step + 1", "end", "setplot const"]
+    for name, *_ in comparators:
+        search += [f"let trip_{name} = (bot_{name} + top_{name}) / 2",
+                   f'echo "trip {name} $&trip_{name}"']
+
+    text = deck.compose(os.path.join(CHAR, "cmp_trip.sp"), header, netlist)
+    text = re.sub(r"(?m)^INSTANCES$", lambda _: "\n".join(instances), text)
+    return re.sub(r"(?m)^SEARCH$", lambda _: "\n".join(search), text)
 
 
-def _ron_deck(header, netlist):
-    return deck.compose(os.path.join(CHAR, "ron.sp"), header, netlist)
+def _plain_deck(name, header, netlist):
+    return deck.compose(os.path.join(CHAR, f"{name}.sp"), header, netlist)
 
 
-def _stage_levels(work, vdd):
-    return levels_from_record(Record(os.path.join(work, "stage.dat")), vdd, first=10, count=LEVELS)[:3]
+def _read(path):
+    with open(path) as f:
+        return f.read()
 
 
-def _cmp_trip(work, vdd):
-    rec = Record(os.path.join(work, "cmp.dat"))
-    t_s = crossings(rec.t, rec["p1e"], vdd / 2, "fall")
-    if len(t_s) < 4 + 61 + 1:
-        raise MeasureError("comparator characterization ended early")
-    t_s = t_s[4:4 + 61 + 1]
-    vin = sample_at(rec.t, rec["sinp"] - rec["sinn"], t_s[:-1])
-    q = logic_levels(sample_at(rec.t, rec["q"], t_s[1:]), vdd, "q")
-    return trip_point(vin, q)
-
-
-# ---- model parameters ------------------------------------------------------------
-# g, h      stage gain and DAC step, least squares over 24 levels at a 160 ns period
-# e         settling error, the converter's period against the long one
-# th_*      comparator trip points, 1 mV steps over +/-30 mV about the nominal threshold
-# tau_*     input tracking time constant at -Vref, 0 and +Vref
-# n         kT/C of one side's sampling array; the OTA's own noise is not in it yet
-# vsat      the OTA's output swing limit, 0.6 V differential, from the design
-# Every stage takes stage 1's figures: the stages are one netlist with the same load.
-
-def characterize(work, header, netlist, vdd, temp_c, tper=40e-9, jobs=3):
-    """All model parameters at one corner and clock period; writes work/model.params."""
-    runs = {
-        "stage": (_stage_deck(header, netlist, tper), "stage"),
-        "stage_long": (_stage_deck(header, netlist, 160e-9), "stage"),
-        "cmp_hi": (_cmp_deck(header, netlist, tper, 0.125, "refp", "refn"), "cmp"),
-        "cmp_lo": (_cmp_deck(header, netlist, tper, -0.125, "refn", "refp"), "cmp"),
-        "cmp_final": (_cmp_deck(header, netlist, tper, 0.0, "vcmi", "vcmi"), "cmp"),
-        "ron": (_ron_deck(header, netlist), "ron"),
-    }
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {k: pool.submit(_run, os.path.join(work, k), n, t) for k, (t, n) in runs.items()}
-        dirs = {k: f.result() for k, f in futures.items()}
-    vin_s, r_s, d_s = _stage_levels(dirs["stage"], vdd)
-    vin_l, r_l, d_l = _stage_levels(dirs["stage_long"], vdd)
-    if not np.array_equal(d_s, d_l):
-        raise MeasureError("stage codes differ between the short and long runs")
-    g, h, _ = fit_stage(vin_l, r_l, d_l)
-    e = settling_error(r_s, r_l)
-    ron = _read_ron(os.path.join(dirs["ron"], "ron.log"))
-    c_arr = array_capacitance(netlist if netlist else _read_cells())
-    c_in = 2 * c_arr + 2 * 100e-15        # what the source charges a side: both arrays, 2 comparators
-
-    def tau(v_diff):
-        sides = (0.9 + v_diff / 2, 0.9 - v_diff / 2)
-        return float(np.mean([R_SOURCE * c_in + np.interp(s, ron[0], ron[1]) * c_arr for s in sides]))
-
-    kelvin = temp_c + 273.15
-    params = {
-        "vref": VREF, "vsat": VSAT,
-        "tau_lo": tau(-VREF), "tau_mid": tau(0.0), "tau_hi": tau(VREF),
-        "th8": _cmp_trip(dirs["cmp_final"], vdd),
-    }
-    th_hi = _cmp_trip(dirs["cmp_hi"], vdd)
-    th_lo = _cmp_trip(dirs["cmp_lo"], vdd)
-    noise = math.sqrt(2 * K_BOLTZMANN * kelvin / (2 * c_arr))
-    for k in range(1, 8):
-        params.update({f"g{k}": g, f"h{k}": h, f"e{k}": e, f"th_hi{k}": th_hi,
-                       f"th_lo{k}": th_lo, f"n{k}": noise})
-    with open(os.path.join(work, "model.params"), "w") as f:
-        for k, v in params.items():
-            f.write(f"{k} {v:.9g}\n")
-    return params
+def _stage_record(work, vdd):
+    """(vin, residue, D) of stage 1 and of stage 7 from one stage.sp run."""
+    rec = Record(os.path.join(work, "stage.dat"))
+    stage7 = copy.copy(rec)
+    stage7.v = dict(rec.v)
+    for name, column in STAGE7_COLUMNS.items():
+        stage7.v[name] = rec[column]
+    return {1: levels_from_record(rec, vdd, first=10, count=LEVELS)[:3],
+            7: levels_from_record(stage7, vdd, first=10, count=LEVELS)[:3]}
 
 
 def _read_ron(log):
@@ -198,3 +269,119 @@ def _read_ron(log):
 def _read_cells():
     with open(os.path.join(ROOT, "ip", "mdac.spice")) as f:
         return f.read()
+
+
+# ==============================================================================
+# Model parameters
+# ==============================================================================
+# g, h      stage gain and DAC step, least squares over 24 levels at a 160 ns period
+# e         settling error, the clock's period against the long one
+# th_*      comparator trip points by bisection at a dc input, no mismatch
+# tau_*     input tracking time constant at -Vref, 0 and +Vref
+# n         input-referred noise: the sampling network's and the OTA's in its amplification
+#           network, both from .noise and integrated over their bandwidths, in quadrature
+# vsat      the OTA's output swing limit, 0.6 V differential, from the design
+# Stages 1 to 6 take stage 1's figures (one drawn cell driving the same next-stage load); stage 7
+# has its own gain, settling and OTA noise with the final comparator and the dummy units.
+
+def _period_run(tper):
+    return f"stage_{tper * 1e9:g}ns"
+
+
+def characterize_rates(work, header, netlist, vdd, temp_c, periods, jobs=3):
+    """Parameters at each clock period of periods ({folder: seconds}), written to
+    work/folder/model.params; the long run, trip points, on-resistance and noise serve them all."""
+    runs = {_period_run(tper): (_stage_deck(header, netlist, tper), "stage")
+            for tper in set(periods.values())}
+    runs.update({
+        "stage_long": (_stage_deck(header, netlist, LONG_PERIOD), "stage"),
+        "cmp_trip": (_trip_deck(header, netlist, [("hi", "refp", "refn", VREF / 4),
+                                                  ("lo", "refn", "refp", -VREF / 4),
+                                                  ("fin", "vcmi", "vcmi", 0.0)]), "cmp_trip"),
+        "ron": (deck.compose(os.path.join(CHAR, "ron.sp"), header, netlist), "ron"),
+        "noise_sample": (_plain_deck("noise_sample", header, netlist), "noise_sample"),
+        "noise_ota": (_plain_deck("noise_ota", header, netlist), "noise_ota"),
+        "noise_ota7": (_plain_deck("noise_ota7", header, netlist), "noise_ota7"),
+    })
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {k: pool.submit(_run, os.path.join(work, k), n, t) for k, (t, n) in runs.items()}
+        done = {k: f.result() for k, f in futures.items()}
+    dirs = {k: d for k, (d, _) in done.items()}
+    seconds = {k: s for k, (_, s) in done.items()}
+
+    # gain and DAC step from the long run, stage 1 and stage 7
+    long_levels = _stage_record(dirs["stage_long"], vdd)
+    fits = {k: fit_stage(*long_levels[k]) for k in (1, 7)}
+
+    # trip points
+    trips = trip_points(_read(os.path.join(dirs["cmp_trip"], "cmp_trip.log")),
+                        {"hi": VREF / 4, "lo": -VREF / 4, "fin": 0.0})
+
+    # input tracking
+    ron = _read_ron(os.path.join(dirs["ron"], "ron.log"))
+    c_arr = array_capacitance(netlist if netlist else _read_cells())
+    c_in = 2 * c_arr + 2 * 100e-15        # what the source charges a side: both arrays, 2 comparators
+
+    def tau(v_diff):
+        sides = (0.9 + v_diff / 2, 0.9 - v_diff / 2)
+        return float(np.mean([R_SOURCE * c_in + np.interp(s, ron[0], ron[1]) * c_arr
+                              for s in sides]))
+
+    # noise
+    sample = 1e-6 * printed_figure(_read(os.path.join(dirs["noise_sample"], "noise_sample.log")),
+                                   "sample_noise_uv")
+    held = 1e-6 * printed_figure(_read(os.path.join(dirs["noise_ota"], "noise_ota.log")),
+                                 "held_noise_uv")
+    ota_out = {1: held_less_sampling(held, sample),
+               7: 1e-6 * printed_figure(_read(os.path.join(dirs["noise_ota7"],
+                                                           "noise_ota7.log")), "ota_noise_out_uv")}
+    noise = {k: stage_noise(sample, ota_out[k], fits[k][0]) for k in (1, 7)}
+
+    common = {
+        "vref": VREF, "vsat": VSAT,
+        "tau_lo": tau(-VREF), "tau_mid": tau(0.0), "tau_hi": tau(VREF),
+        "th8": trips["fin"],
+    }
+    figures = {"noise_sample": sample, "noise_held": held,
+               "noise_ota_out1": ota_out[1], "noise_ota_out7": ota_out[7],
+               "noise_ota1": ota_out[1] / fits[1][0], "noise_ota7": ota_out[7] / fits[7][0],
+               "noise_ktc": ktc_noise(c_arr, temp_c), "c_array": c_arr}
+    result = {}
+    for folder, tper in periods.items():
+        levels = _stage_record(dirs[_period_run(tper)], vdd)
+        params = dict(common)
+        for k in range(1, 8):
+            own = 7 if k == 7 else 1
+            if not np.array_equal(levels[own][2], long_levels[own][2]):
+                raise MeasureError(f"stage {own} codes differ between the {_period_run(tper)} "
+                                   "and long runs")
+            params.update({f"g{k}": fits[own][0], f"h{k}": fits[own][1],
+                           f"e{k}": settling_error(levels[own][1], long_levels[own][1]),
+                           f"th_hi{k}": trips["hi"], f"th_lo{k}": trips["lo"],
+                           f"n{k}": noise[own]})
+        bad = [k for k, v in params.items() if not math.isfinite(v)]
+        if bad:
+            raise MeasureError(f"characterization gave no number for {', '.join(bad)}")
+        os.makedirs(os.path.join(work, folder), exist_ok=True)
+        with open(os.path.join(work, folder, "model.params"), "w") as f:
+            for k, v in params.items():
+                f.write(f"{k} {v:.9g}\n")
+        result[folder] = dict(params, **figures)
+    result["seconds"] = seconds
+    return result
+
+
+def characterize(work, header, netlist, vdd, temp_c, tper=40e-9, jobs=3):
+    """All model parameters at one corner and clock period; writes work/model.params."""
+    return characterize_rates(work, header, netlist, vdd, temp_c, {"": tper}, jobs)[""]
+
+
+def comparator_spread(work, header, netlist, seed=SPREAD_SEED, count=SPREAD_COUNT):
+    """Trip points of count +Vref/4 comparators under the kit's mismatch (fixed seed) in one run;
+    returns their sigma, the trip points and the run's seconds."""
+    comparators = [(f"s{i}", "refp", "refn", VREF / 4) for i in range(1, count + 1)]
+    text = _trip_deck(mismatch_header(header, seed), netlist, comparators)
+    folder, seconds = _run(work, "cmp_spread", text)
+    trips = trip_points(_read(os.path.join(folder, "cmp_spread.log")),
+                        {name: center for name, _, _, center in comparators})
+    return offset_sigma(trips.values()), trips, seconds

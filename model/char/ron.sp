@@ -1,5 +1,7 @@
 * bilby-range model characterization: sampling-switch on-resistance against its channel level
-*
+*------------------------------------------------------------------------------
+* ron.sp  Sampling-switch on-resistance over the input swing
+*------------------------------------------------------------------------------
 * The MDAC's bootstrapped sampling switch (mdac_bsw, ip/mdac.spice) clocked as in the converter:
 * ps high for 19 ns of each 40 ns period, a 0.5 ns gap, pa high for 19 ns, psb the complement of
 * ps, each from a 50 ohm source with 200 ps edges. A transient, since a dc sweep cannot boost a

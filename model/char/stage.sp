@@ -1,10 +1,14 @@
 * bilby-range model characterization: stage transfer (gain, DAC step, settling)
-*
+*------------------------------------------------------------------------------
+* stage.sp  Stage 1 and stage 7 transfer on their own loads
+*------------------------------------------------------------------------------
 * Stage 1 with bias and clock phases, loaded by stage 2 (whose output carries a third stage's
-* input as a dummy), 24 input levels evenly over +/-0.5 V after 10 periods of start-up. The clock
-* period tper is set by model/char/char.py: the converter's (40 ns), the stretch rate's (25 ns), or
-* a long one (160 ns) that lets the OTA settle fully, against which settling error is measured.
-* Writes stage.dat for char.py (the same columns as the residue bench's record).
+* input as a dummy), and beside it stage 7 on the same input through its own 100 ohm, loaded as
+* in the converter core by the final comparator and the dummy units. 24 input levels evenly over
+* +/-0.5 V after 10 periods of start-up. The clock period tper is set by model/char/char.py: the
+* converter's (40 ns), the stretch rate's (25 ns), or a long one (160 ns) that lets the OTA settle
+* fully, against which settling error is measured. Writes stage.dat for char.py (the residue
+* bench's columns, and stage 7's o7p, o7n, s7c1, s7c0).
 
 .include $ROOT/ip/ota.spice
 .include $ROOT/ip/mdac.spice
@@ -90,7 +94,6 @@ XMB3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=
 XMB4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB5 ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB6 ib6 ib6 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB7 ib7 ib7 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDLp1 o2p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLp2 o2p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLp3 o2p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
@@ -109,6 +112,31 @@ XDLn6 o2n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn7 o2n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn8 o2n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 XDLn9 o2n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+* stage 7: the final comparator (zero threshold, sampling on p2, deciding on l2) and nine 75 fF
+* units a side, as in ip/adc_core.spice
+Rs7p sinp vin7p 100
+Rs7n sinn vin7n 100
+XS7 vin7p vin7n o7p o7n refp refn vcmi ib7 p1 p1b p1e p1eb p2 p2b p2e p2eb l1 s7c1 s7c0 vdd vss stage
+XL7 o7p o7n s7c1 s7c0 vss link
+XCMP8 o7p o7n vcmi vcmi vcmi p2 p2b p2e p2eb p1 p1b l2 c14 c14b done8 vdd vss cmp
+XD7p1 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7p2 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7p3 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7p4 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7p5 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7p6 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7p7 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7p8 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7p9 o7p vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n1 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n2 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n3 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n4 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n5 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n6 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n7 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n8 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
+XD7n9 o7n vss sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97
 CWP1 p1 vss 300f
 CWP1B p1b vss 300f
 CWP1E p1e vss 300f
@@ -121,12 +149,12 @@ CWP2EB p2eb vss 300f
 .control
 set num_threads=1
 option klu trtol=15
-save sinp sinn o1p o1n p1e p2e s1c1 s1c0
+save sinp sinn o1p o1n p1e p2e s1c1 s1c0 o7p o7n s7c1 s7c0
 tran 0.05n TSTOP 0 1n
-linearize sinp sinn o1p o1n p1e p2e s1c1 s1c0
+linearize sinp sinn o1p o1n p1e p2e s1c1 s1c0 o7p o7n s7c1 s7c0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata stage.dat sinp sinn o1p o1n p1e p2e s1c1 s1c0
+wrdata stage.dat sinp sinn o1p o1n p1e p2e s1c1 s1c0 o7p o7n s7c1 s7c0
 .endc
 .end

@@ -562,7 +562,29 @@ ngspice in a scratch folder, the same deck before and after, on the same loaded 
   figures move little (pm_deg 83.0 at tt and 79.6 at ff_cold, crossover 90 MHz at tt against
   113 MHz; signoff sim ota_pm, signoff/core.toml), but a converter run on the extraction would take
   about 1.7 times as long. Open: a merged extraction (parallel units as one device with m, the
-  capacitances kept) given to signoff as the cell's own extracted netlist.
+  capacitances kept) given to signoff as the cell's own extracted netlist. Done: `make extracted`
+  (layout/merge.py) merges the parallel fingers; the converter's configuration simulates these
+  netlists.
+- **The model's characterization found no MIM unit on the extracted MDAC.** Its parser read
+  `w=... l=...` in that order, and Magic writes `l=... w=...` (model bench, signoff sim at tt on
+  the extraction: "no MIM unit on sump"). Fix: w, l and m are read in any order, with a test of
+  both orders and of a unit without l.
+- **The composed converter deck held two stages.** The deck composer dropped the includes of the
+  leaf cells that signoff hands over but inlined ip/stage.spice beside signoff's flat stage;
+  ngspice kept the first definition and warned. Fix: an include is dropped when signoff's
+  netlist defines its subcircuit (benches/deck.py, tests/test_deck.py).
+- **The converter on the extraction failed at the corners' edges (run G).** With every stage the
+  flat extraction, ngspice found no operating point for the whole converter at ff_cold (gmin and
+  source stepping failed; the last trouble node was a comparator input pfet's body in stage 7),
+  the first stage's residue at ss_cold read 1.60 to 2.25 mV over the ten mismatch samples and
+  4.96 mV in sample 3, and the model's characterization at ss_cold stopped because the extracted
+  stage's codes differed between its short and long runs. The residue without mismatch was
+  1.77 mV there already: the 2.6 pF of drawn wiring slows the amplification's settling, and the
+  extracted comparator decides in 1.38 ns against 0.68 ns. No fix yet; the configuration keeps
+  the schematics (doc/extracted.md, section 3).
+- **The on-resistance decks found no mdac_bsw in a flat MDAC.** Fix: the 16 um sampling switch is
+  also drawn alone (layout/mdac_bsw.py, the same cell the MDAC places), extracted and matched
+  like the others, so the model's ron deck and bench ron simulate the drawn switch.
 
 ## Bootstrapped switch device voltages
 
@@ -627,3 +649,823 @@ in the table below (signoff; before on a copy of the checkout with the previous 
 - **Open: more load on the phase nets.** The switch now puts 10 um of gate on ps (MNK) and 8 um
   on psb (MNG3, MPK) against 4 and 2 um before: about 130 um more of each on every phase net of
   the converter, roughly 0.2 pF, not yet seen by a converter run.
+
+### On the drawn stage
+
+Runs are `signoff sim signoff/adc.toml bsw_stress --corner X` on the merged extraction, and
+`signoff sim benches/crossings.toml bsw_stress --corner x_ss_cold_hi` for ss, 1.9 V, -20 C.
+
+| Step | tt | ff_cold | ss, 1.9 V, -20 C | worst device |
+|---|---|---|---|---|
+| first drawn stage | 1.975 | not run | not run | xdnn.mpk vgs |
+| selects apart from their complements | 1.890 | 1.978 | not run | xdnn.mng3 vds |
+| MPK 4 um | 1.881 | 1.976 | 1.985 | xdnn.mng3 vds |
+| MCM, 16 um of gate on m | 1.848 | 1.941 | 1.968 | xssp.mng3 vds (ff_cold), xdnn.mnx vgd (crossing) |
+
+- **The extracted select complement undershot to -175 mV.** In the MDAC each DAC select ran
+  beside its complement, on the column's rails and across the bus: 12.1 fF between sn and snb,
+  12.2 fF between sp and spb. When sn fell, snb (low, held by its inv_2) was kicked below vss
+  before the inverter answered, and the refp DAC switch's MPK saw 1.975 V gate-source at tt.
+  Fix: the rails run ps, psb, pa, pab, vss, sp, vdd, spb (outermost first), and on the bus no
+  select runs beside its complement or a select of the other side. sn to snb is now 1.0 fF; the
+  stage's vss reaches its rail on met2 over the clock rails.
+- **The boost of g and x lifted m 66 to 76 mV over vdd at ff_cold.** m carries 2.5 fF of wiring
+  to g, 2.7 fF to x, 2 fF to p and MNP1's channel to x and p; when the boost rises, MPK (2 um)
+  cannot hold m, and MNG3's drain-source voltage read 1.978 V. A 4 um MPK, the widest the drawn
+  cell holds, took 11 mV off the sampling switches and hardly anything off the DAC switches. A
+  capacitor on m in a scratch copy of the extracted netlist read 1.960 V with 10 fF and 1.944 V
+  with 20 fF. Fix: MCM, an nfet of 16 um whose gate is m and whose source, drain and body are vss
+  (about 25 fF while m is high). The drawn switch is 1.97 um wider; the column moved out by as
+  much, and every switch is now drawn as wide as the widest, so that the b ports line up with
+  the channel.
+- **Open: ss, 1.9 V, -20 C.** The refp DAC switches' MNX reads 1.968 V gate-drain there for
+  0.16 ns: x dips below vss while pa (the stage's ps) is at 1.9 V. It stays in signoff/pending
+  with the crossing.
+
+## Design reasoning behind the sources
+
+The reasoning below explains sizes, structures and bench choices whose source files keep only a
+label or a one-line reason. Each passage is given under the file it concerns, as it was written
+when that part was designed.
+
+### ip/clkgen.spice
+
+Header (structure of phase 1):
+
+> Structure, phase 1 (phase 2 is the mirror image on the inverted clock):
+>   n1  = NAND3(ck, p2b, not p2)       active low; waits for p2 AND p2b at their loads, so the
+>                                      gap is measured at the driven nets, not inside the cell
+>   n1d = n1 through a delay cell      sets the early-phase lead (p1e falls before p1)
+>   a1  = NAND2(n1, n1d)               p1 internal: rises with n1's fall, falls after n1d's rise
+>   e1  = NAND2(n1, vdd)               p1e internal: a NAND like a1, so p1e and p1 rise together
+>   every output = DRV(x): three hand-drawn inverters (three inversions, taper 4),
+>   the true output fed through one clkinv_4 more than its complement.
+
+Above clkgen_drv (why the drivers are hand-drawn):
+
+> Three-inversion phase driver into 1 pF, taper about 4 a stage, hand-drawn rather than kit
+> clkinv cells: the same widths as clkinv_4 -> clkinv_16 -> 4 x clkinv_16 (n 1.68, 8.4, 33.6 um),
+> each stage one device a polarity. A clkinv_16 is 40 single-finger devices, and the eight kit
+> drivers made 1,700 of the converter's 4,000 devices and most of its simulation time. Each device
+> is one finger in the schematic: several multi-finger forms (fingers of 0.42, 0.84 or 1.0 um, nf > 1)
+> stop ngspice on the kit's BSIM4 parameter check at some corners.
+> pfet_01v8 (not the kit cells' hvt) at 2.4 times the n width for equal edges.
+
+Above clkgen_lbuf:
+
+> Latch-clock buffer into 0.2 pF: two hand-drawn inverters with the drive of a clkbuf_16 (n 6.7 um
+> at the output) in 4 devices instead of its 40.
+
+Latch clocks:
+
+> taken from the driven p2/p1 nets, so the delay counts from the phase edge the stages see;
+> clkdlybuf4s50 (about 0.4 ns at tt) and a hand-drawn buffer for a sharp edge into 0.2 pF
+
+### ip/cmp.spice
+
+Header (operation of the threshold network, sign, output logic, power, unit sizing):
+
+> Threshold network, per side (p side shown; the n side is its mirror with inn, thn):
+>   C1 = one 25 fF MIM unit, C2 = three 25 fF units, each unit its own instance (own mismatch draw).
+>   Top plates tp (p side) / tn (n side) drive the StrongARM input pair. Bottom plates b1p (C1) and
+>   b2p (C2).
+>   ps (sampling): b1p and b2p follow inp; tp sits at vcmi through the pse switch, which opens first
+>     (pse falls >= 0.3 ns before ps), so the held charge is set by the top-plate switch alone
+>     (bottom-plate sampling).
+>   pa (amplification phase of the stage): b1p moves to thp, b2p to vcmi. With the top plates
+>     floating, charge conservation gives
+>       v(tp) - v(tn) = [C1 (v(thp) - v(thn)) - (C1 + C2) (v(inp) - v(inn))] / (C1 + C2 + Cpar)
+>     which crosses zero at v(inp) - v(inn) = (v(thp) - v(thn)) * C1/(C1 + C2) = Vref/4 = 125 mV
+>     for thp = refp, thn = refn. Cpar (input-pair gates, switch junctions) only scales the
+>     difference, it does not move the trip point.
+>   lat rises about 0.5 ns after pa (l1/l2 of the clock generator), once the redistribution has
+>     settled; the StrongARM resets while lat is low.
+>   Sign: tp above tn means the input is BELOW the trip point; the input device on tp then pulls
+>     o1 low, which sets qb through r. The device on tn pulls o2 low when the input is ABOVE the
+>     trip point, which sets q through s. So q = 1 means v(inp) - v(inn) > trip point.
+>   o1 and o2 each drive one kit inverter (r = not o1, s = not o2), so both see the same load in
+>     either held state. done = OR(r, s): high once one StrongARM output has fallen (resolved),
+>     low in reset. An SR latch of two kit nor2 (s sets q, r sets qb) holds q/qb from one decision
+>     to the next (a full period).
+>
+> Power: 2.2 uW at tt, 25 MHz (cmp_delay's power_uw: the comparator's supply pin, mean over four
+> decisions); the switch gates and lat are charged by the clock drivers, counted there.
+>
+> MIM units: W = L = 3.39 um drawn; the model adds 0.15 um to each side, 3.54 x 3.54 um = 12.5 um2
+> at 2 fF/um2 = 25 fF. Unit mismatch sigma 0.47%/sqrt(12.5) = 0.13%, far below the 5 mV
+> capacitor-ratio budget.
+
+(The header also cited "architecture, Blocks: Comparator; Timing" and design-review items R1, R3,
+R8 and R10; those pointers are dropped, not moved.)
+
+Sampling switches:
+
+> 4/4 um: at ss_cold, 1.7 V, a transmission gate is worst with the channel near 1.0 V, where both
+> devices are close to threshold (about 80 kohm for 1/1 um, 20 kohm for 4/4 um); 20 kohm into
+> 75 fF is 1.5 ns, so a 0.5 V step from the previous threshold phase settles to microvolts in
+> the 19 ns phase and the bottom plates follow the previous OTA's settling output closely
+
+Top-plate switches:
+
+> 4/4 um: about 9 kohm at 0.9 V at ss_cold into 100 fF, 1 ns; the previous decision's kickback
+> (up to 0.1 V between the top plates) must fall below 0.1 mV within the 18.5 ns of pse
+> (7 time constants). 0.42/0.42 um left 30 mV after a period at ss_cold (a 90 kohm switch).
+
+Threshold switches:
+
+> The redistribution must settle in the 0.5 ns between pa and lat. Each bottom plate sees its
+> unit(s) in series with the rest of the top plate, about 20 fF; a time constant of 0.1 ns or
+> less needs 5 kohm or less at ss_cold.
+> C1 2/12 um: thp/thn is 0.65 V on one side (the n-device conducts) and 1.15 V on the other
+> (only the p-device does); 2/12 gives both sides about the same resistance (about 1.2 and 1.5
+> kohm at ss_cold, scaled from a 1/1 um gate's 2.3 and 18.5 kohm), so the latch's common-mode
+> kickback onto the floating top plates divides alike on both sides and does not turn into a
+> differential error (2/6 um left -2.3 mV at tt, -6 mV at ss_cold; 2/12 um: -0.5, -0.3 mV)
+> C2 8/8 um: to vcmi at 0.9 V, the gate's worst region (37 kohm for 1/1 um at ss_cold): 4.6 kohm.
+> Clock load of the four threshold gates: 20 um of n-gate on pa, 40 um of p-gate on pab
+
+StrongARM latch:
+
+> tail: nfet_01v8 4.2/0.15, gate at lat (full vdd): sets the integration current; the decision at
+> 2 mV overdrive takes 0.58 ns at ss_hot and 0.68 ns at ss_cold (cmp_delay, row limit 3 ns). The
+> latch nodes carry only a few fF, so the speed depends weakly on the tail: 0.42 um still gives
+> about 1 ns (a trial with W = 0.42 um: 0.99 ns at ss_hot, 1.00 ns at ss_cold)
+
+> input pair: nfet_01v8_lvt 4/0.3 at 0.9 V common mode; area 1.2 um2 keeps the pair's Vt mismatch
+> (5.5 mV um per device) near 7 mV sigma for the pair, inside the 30 mV (3 sigma) pair-and-latch
+> budget; the whole threshold error measured 9.65 mV sigma over 30 samples at tt (cmp_offset)
+
+> cross-coupled nMOS 1/0.15: regeneration; mismatch divided by the pair's integration gain
+> reset pMOS 0.5/0.15: precharge o1, o2, x1, x2 to vdd within the ~20 ns reset phase; small to
+> add little capacitance to the regenerating nodes
+
+Output logic:
+
+> o1 and o2 see one inverter input each and nothing else: equal loads whatever the held state,
+> so the SR latch's state cannot unbalance the StrongARM (a state-dependent load is an offset
+> that flips with q, i.e. hysteresis)
+
+### ip/mdac.spice
+
+Header:
+
+> Per side Cs = Cf = 300 fF, four 75 fF units each. The units' top plates are the summing nodes.
+> Sampling (ps): the bottom plates follow the input and the summing nodes sit at vcmi through the
+> pse switches, which open first. Amplification (pa): Cf flips to the output and Cs goes to the
+> DAC level, so v(outp) - v(outn) = 2 vin - D Vref. Cf returns outp to sump, so sump drives the
+> OTA's inverting input. Switches whose channel follows the signal or sits at refp are
+> bootstrapped; a bootstrapped switch recharges in the phase in which it is off.
+
+Bootstrapped switch (mdac_bsw), operation and device voltages:
+
+> a--b closed while ps is high (a = the input, b = a bottom plate). Its ports
+> are named for the sampling switches; the feedback and DAC switches connect their own on-phase to
+> ps/psb and their off phase (the stage's sampling phase ps) to pa.
+> One nfet_01v8_lvt (MS) whose gate g is driven to v(a) + about 0.9 vdd while ps is high, so its
+> on-resistance hardly depends on the input level. The boost capacitor CB (top t, bottom x) is
+> charged to vdd from the supply while the stage amplifies (pa: x to vss, t to vdd through MPT);
+> on ps it is placed between the input and the gate, so the input only lifts its bottom plate.
+> x goes to vss only while pa, so that it is never grounded while MNA still connects it to the
+> input (ps and pa never overlap).
+> Node m follows ps: MNK and MPK hold it at vdd while ps is high, MNG3 at vss otherwise. It gates
+> the inverter MPP/MNP1 that drives MPG's gate p, and it is the foot of the stack MNG1, MNG2, MNG3
+> that pulls g down.
+> Turn-on (ps rises): m rises first and lifts g through MNG2 and MNG1 to about vdd - Vt, which
+> turns MNA on and MPT off. Only then does MNP1 pull p to x, so MPG connects t to g while MNA
+> already holds x at the input. MNP2 then holds p at x.
+> Turn-off (ps falls): MNG3 pulls m to vss. MNG1's gate is t, which MPG keeps at or above g, so
+> n falls with g and the drop from g to vss is shared by MNG1 and MNG2 (at most about 1.2 V each).
+> MPP pulls p to vdd once m is low, and t returns to vdd through MPT. MS is off about 0.2 ns after
+> ps starts to fall, inside the gap before pa.
+> Device voltages (bench bsw_stress on the drawn stage, edges included): the worst is MNG3's
+> drain-source voltage, m lifted over vdd by the boost of g and x: 1.85 V at tt, 1.94 V at
+> ff_cold (1.9 V). At ss, 1.9 V, -20 C the refp DAC switches' MNX sees 1.97 V gate-drain, as
+> the DAC selects overshoot the rails.
+> Gate to substrate reaches vin + V on MS, MNA, MNP2 and t on MNG1 (about 3.06 V at 1.9 V), and
+> the drain junctions on g, t and n are reverse-biased to the same level.
+> pfet bodies: MPP and MPK at vdd; MPT and MPG at t, in their own n-well (t is their source
+> whenever it is above vdd). nfet bodies at vss.
+
+MS width:
+
+> MS wms um, L min. Sampling switches: 16 um, 55 ohm at tt and 78 ohm at ss_hot, 1.7 V (the worst
+> corner), flat within 5% over 0.65..1.15 V (bench ron); the same width as the gate it replaces, so
+> about the same charge injection, which bottom-plate sampling makes signal-independent anyway.
+> Feedback and refp DAC switches: 4 um (about 220 ohm, 66 ps with 300 fF): a 16 um switch there
+> dumped enough charge on the outputs each period to move the OTA's switched common-mode level
+> 10 to 15 mV away from its .op (ota_pm's operating-point check, tt and ff_cold).
+
+Boost capacitor and devices:
+
+> 4 x 75 fF, separate units: large against what g carries, so V is about 0.9 vdd
+
+> Gated by m, not ps, so that p falls only after the head start: when p followed ps, MPG
+> connected t to g before MNA conducted and x dipped 0.1 V below vss. Weak pull-up, strong
+> pull-down.
+
+> MNG1 is gated by t, not vdd: with a vdd gate its source stayed below vdd - Vt, so it held
+> vin + V - vdd + Vt while g was boosted and took vdd + 0.36 V on the turn-off edge (ss_cold)
+
+> 10 um also slows the DAC select's edge, so its inverter kicks the complement less past the rails
+
+> MPK holds m at vdd, so n and m take no charge from g while ps is high (without it V fell by
+> 0.1 V); 4 um, the widest the drawn cell holds, takes the boost's kick into m 11 mV lower
+
+> gate capacitance on m, about 25 fF while m is high: the boost of g and x couples into m through
+> the wiring and MNP1's channel; without it the drawn switch lifted m 66 to 76 mV over vdd at
+> ff_cold, and MNG3's drain-source voltage reached 1.98 V
+
+MDAC switches:
+
+> 41 to 78 ohm over the corners, flat within 5% over the swing; a 16/16 um gate read 5.5 kohm at ss_cold
+
+> The input's C dv/dt flows through these switches, so they are part of the sampling network's
+> time constant. Their injection is signal-independent: the nodes sit at vcmi whatever the input.
+> 8/8 um to vcmi: the top plates return from up to 200 mV away within the phase at ss_cold
+
+> differential short 48/48 um: at ss_cold a 16/16 um gate read about 1 kohm at vcmi and the held
+> sample lagged the input 0.52 ns (0.31 ns at tt); 48/48 um gives 0.40 ns there
+
+> bootstrapped (on pa, recharged on ps), 4 um: about 220 ohm in series with Cf at every corner, a
+> zero far above the loop's crossover; a 6/6 um gate here was kilohms at ss_cold
+
+> the selects are gated by pa and both comparators' done in the stage
+> to refn (0.65 V) and vcmi (0.9 V): 4/4 um gates, about 300 ohm into 300 fF at tt, 90 ps, small
+> against the OTA's 1.5 ns loop time constant; to refp (1.15 V): bootstrapped (on sp or sn, recharged
+> on ps), since there only the pfet of a plain gate conducts, and weakly at ss_cold
+
+### ip/ota.spice
+
+> Cr across output and vctrl during cmc, the early amplification phase: Cr leaves the outputs
+> before the stage's switches open and kick their common mode, so the refresh balances the common
+> mode the stage holds. On cmrb the kick was carried into Cr and the outputs settled 80 mV high.
+
+### benches/clkgen.sp
+
+Header (its facts now stand as section labels):
+
+> The clock generator with its real loads: 1.0 pF on each of the eight phase nets (seven stages
+> of transmission-gate gates and wiring), 0.2 pF on l1 and l2 (eight comparators), 0.05 pF on
+> dclk. clk from a 50 ohm source with 200 ps edges, 25 MHz. Supply {vdd} of the corner.
+> Times are read in the second period; all figures in ns (power in mW).
+
+### benches/cmp_delay.sp
+
+Header (drive, steps and the pulse-source choice):
+
+> One comparator at +Vref/4 (thp = refp, thn = refn), odd-stage phases (sample on ps = p1,
+> threshold on pa = p2, latch on lat = l1 = p2 delayed 0.5 ns), T = 40 ns.
+> Drive: the previous OTA's closed-loop output stands as 0.9 V +/- vd/2 behind 1 kohm per side;
+> references 1.15/0.65 V through 10 ohm; vcmi 0.9 V through 2 kohm with 2 pF of decoupling (the
+> bias block's replica output); clock phases from pulse sources, 200 ps edges, through 50 ohm.
+> Load: q, qb and done drive the kit-cell inputs they meet in the stage encoder.
+>
+> 1. Trip point: bisection in 12 steps of vd over 55..195 mV (125 +/- 70 mV); each step is one
+>    decision from a defined SR state (q = 0), read 5 ns after lat.
+> 2. One 4-period run: period 1 decides trip - 100 mV (q = 0), period 2 trip + 2 mV (q must rise),
+>    period 3 trip + 100 mV (q = 1), period 4 trip - 2 mV (q must fall).
+>    t_up = lat 50% to q 50% rising in period 2, t_dn the same falling in period 4.
+>    A polarity's time is printed only if q held the opposite state just before the edge and
+>    crossed after lat and while lat is high (else no figure).
+>    t_decide_ns = the worse polarity, printed only if both polarities gave a time and the trip
+>    point lies inside the search window (not stuck at an edge).
+> Clock phases come from pulse sources timed as the clock generator's odd-stage outputs: with an
+> ip/clkgen.spice instance in their place (and its rated loads) one run takes about 6.5 min
+> against 10 s, and that variant gave the same decision times within 0.03 ns (0.587 ns at ss_hot,
+> 0.650 ns at ss_cold, 0.440 ns at tt, 0.342 ns at ff_cold, schematic).
+> Also printed: trip_mv (the trip point found), t_up_ns, t_dn_ns, power_uw (comparator supply, mean
+> over the 4 periods).
+
+(The title line also cited "architecture, Benches; design review R10"; dropped.)
+
+### benches/cmp_offset.sp
+
+Header:
+
+> One comparator at +Vref/4 (thp = refp, thn = refn), odd-stage phases (sample on ps = p1,
+> threshold on pa = p2, latch on lat = l1 = p2 delayed 0.5 ns), T = 40 ns; the same drive, clocks
+> and loads as cmp_delay.
+> Trip point: bisection in 12 steps of the differential input vd over 55..195 mV (125 +/- 70 mV,
+> 0.03 mV resolution); each step is one sampling phase and one decision from a defined SR state
+> (q = 0), read 5 ns after lat. A trip point outside the window ends at its edge (|error| = 70 mV,
+> beyond the row's 60 mV).
+> Prints thr_err_mv = trip_mv - 125 (signed, mV) and trip_mv.
+> signoff runs it with 30 seeded mismatch samples at tt; each sample keeps its draw across the
+> alterparam/reset steps of the search.
+
+(The title line also cited "architecture, Benches; design review R1, R3"; dropped.)
+
+### benches/ron.sp
+
+Header:
+
+> One mdac_bsw (ip/mdac.spice) clocked as in the converter: ps high for 19 ns of each 40 ns period,
+> then a 0.5 ns gap, pa high for 19 ns (psb the complement of ps), each from a 50 ohm source with
+> 200 ps edges. A dc sweep cannot boost a capacitor, so this is a transient: the channel level
+> (node a) steps from 0.40 to 1.40 V in 0.05 V steps, one level a period after one period of
+> warm-up, each step made while the switch is open; b is held 10 mV above a. The on-resistance is
+> 10 mV over the current through the switch averaged over the last 4 ns of each ps phase (the gate
+> is boosted within about 1 ns of ps rising). Prints the resistance at the 0.9 V common mode and
+> the largest over one side's swing, 0.65 to 1.15 V.
+
+(The title line also cited "design review R8"; dropped.)
+
+### benches/stage_r2.sp
+
+Header:
+
+> Design review R2: the DAC selects are decoded from the code, sp = hi.lo, sn = /hi./lo,
+> sz = hi xor lo, each enabled by pa and both comparators' done. Here stage 1's SR-latch outputs
+> are overpowered by bench sources through 50 ohm into hi = 1, lo = 0 (a bench stimulus, not part
+> of the IP), with the input at +0.3 V, where the comparators alone would give code 10. The stage
+> must then act as for code 01: the residue is 2 vin (not 2 vin - Vref), and refp is never shorted
+> to refn (a short through 10 ohm pins and two DAC gates would draw about 0.8 mA all phase long:
+> some 15 pC a phase, against about 0.2 pC of normal DAC charge). The selects must also never rise
+> before both comparators are done.
+> No row binds these figures; the design review table quotes them.
+
+(The figure list that followed stays in the file.)
+
+### benches/startup.sp
+
+Header:
+
+> The bias block loaded as in the converter: each ib output sinks from a diode-connected pfet
+> to the supply (the OTA's ib pin), through a bench ammeter. The supply ramps from 0 to {vdd}
+> in 100 us and holds to 130 us.
+> Figures: settle_us = time after the supply settles (100 us) until the ib1 current stays within
+> 2% of its final value, printed only if that final current lies within 5% of the same corner's
+> operating-point current (an .op with nodesets at the working point, run first) AND the start-up
+> branch (the injector's drain current) carries under 1% of it at the end. Also ib_ua and
+> vcmi_v at the end of the transient, and bias_pw_mw, the block's own supply power there (the ib
+> currents come from the loads' supply and count as the OTAs' power).
+
+(The title line also cited "design review R9"; dropped. The figure definitions stay in the file
+in shorter form.)
+
+### benches/ota_pm.sp and benches/ota_pm7.sp
+
+Header of ota_pm.sp (its definitions now stand as one- to three-line notes at the control
+block's sections):
+
+> One stage in amplification (code 0) drives the next stage sampling its output: that stage's
+> MDAC, comparators and idle OTA, the link's wire estimate and the summing-node estimates. The
+> loop is broken at the OTA outputs by Tian's method (a series voltage source and a shunt current
+> source a side, two .ac runs):
+>   Tv = (1 - v1)/v1, Ti = i2/(1 - i2), T = (Tv Ti - 1)/(Tv + Ti + 2)
+> pm_deg is 180 + phase(T) where |T| = 1. a0_db is the OTA's own gain in place at 1 kHz, and
+> a0_min_db the same with the outputs held 0.25 V a side off 0.9 V, the worse sign. The common-mode
+> loop closes inside the OTA, so cm_pm_deg comes from the outputs' common-mode impedance with the
+> control node free (Zc) and held at ac ground by 1 uF (Zo): T_cm = Zo/Zc - 1.
+> The summing nodes and the control node touch only capacitors and open switches, so 10 Mohm
+> bench-only paths give .op its state (across each Cf, and from vctrl to
+> v(vbn) + output CM - (refp + refn)/2). A 12-period transient of the same network must end within
+> 10 mV of that .op at the end of amplification (op_err_mv), or pm_deg is not printed.
+
+Boost stand-in (both files):
+
+> A .op cannot charge a boost capacitor, so a bootstrapped switch would sit at its unboosted gate
+> level (about vdd - 2 Vt) and read kilohms in the .ac runs. Each closed one gets its gate held at
+> its input plus 0.9 vdd (its measured gate drive) through 1 ohm for the .op and .ac runs; before
+> the check's transient the 1 ohm is altered to 1e15 ohm, so that the transient runs the real boost.
+> Each gate is reached by its schematic name (x.g) and its extracted one (x_g); the other name is
+> a node of its own that nothing else touches.
+
+### benches/bsw_stress.sp
+
+> Each sampling phase tracks 0.5 V and then 0.6 V differential (0.65/1.15 V, then 0.6/1.2 V a
+> side), so the input reaches both ends of its swing and the over-range, and each period
+> amplifies the over-range: -0.6 V in the first two periods (the first is not kept), +0.6 V in
+> the third.
+
+> Bench only, closed in the operating point alone: the OTA's common-mode control node is tied to
+> the level its switched-capacitor loop settles to (vbn plus the outputs' offset from the
+> references' mean), so the outputs start at their common mode instead of taking ten periods.
+
+> The edges are tens of picoseconds long: 10 ps steps throughout. The first period, which starts
+> the switches from the operating point and brings every boost capacitor to its working charge,
+> is run but not kept, so the figures cover the second and third periods and the edges after them.
+
+### benches/residue.sp
+
+> Pulse sources timed as the clock generator's outputs (0.5 ns early-phase lead, 0.4 ns gap,
+> latch clocks 0.5 ns after their phase, at typical), 200 ps edges through 50 ohm. A clkgen
+> instance here doubles the run time and moved err_mv by 0.02 mV at tt.
+
+### benches/deck.py
+
+Module docstring:
+
+> Compose a runnable ngspice deck for a command bench (conv, and the model's characterization).
+>
+> signoff hands a command bench two files: $SIGNOFF_HEADER (models, temperature, seed, vdd) and
+> $SIGNOFF_NETLIST (the listed cells: schematic, or extracted once drawn). A plain deck of the project
+> includes every block it uses with `.include $ROOT/ip/NAME.spice`; here an include is dropped when
+> signoff's netlist defines the subcircuit NAME (an extracted cell is flat, so the file's other
+> subcircuits are not needed), the others are inlined, and the kit's standard cells that the inlined
+> levels use but the cell netlist lacks are added from the kit.
+>
+> By hand (no signoff), `hand_header(corner)` stands in for $SIGNOFF_HEADER with the same kit files
+> that signoff loads (libs.tech/combined/continuous and the corner's files), no mismatch.
+
+### benches/logic.py
+
+Module docstring (the figure definitions stay as a comment over the prints):
+
+> Logic bench (command bench): the self-checking Icarus bench of the correction logic.
+>
+> Compiles rtl/bilby_correct.sv with benches/logic_tb.sv, runs it at 25 MS/s (40 ns) and at the
+> stretch rate's 40 MS/s (25 ns; design review R11), and prints the sums:
+>     failures = N         mismatches against the bench's reference, plus one for a run that
+>                          did not report
+>     reset_unknowns = N   output bits unknown during or after reset
+> Exits non-zero when a tool is missing, a run fails, or a line is not found.
+
+### benches/logic_tb.sv
+
+File header:
+
+> Stimulus follows the converter's timing: sample n starts at n*T (rising
+> dclk, start of p1); stage k (1..7) and the final comparator (k = 8) decide sample n at
+> (2n + k) * T/2 + TDEC, i.e. early in the half period after their own, and hold the code for a
+> whole period. The reference is the formula d = sum (D_k+1) 2^(7-k) + c8, expected
+> LATENCY periods after the sample starts; it is read half a period later.
+>
+> Cases: directed codes (all low, all high, every carry chain), then random legal codes, then a few
+> words carrying the illegal code 11 (the sum must saturate at 255, never wrap).
+> Reset test: rst_n low from time 0 with unknown codes on c; every output bit must be known during
+> reset and on every cycle after it. Prints `failures = N` and `reset_unknowns = N`.
+> Plusargs: +period_ns=40 (25 MS/s) or 25 (40 MS/s); +tdec_ns=3 (decision delay after a phase edge).
+
+(It also cited "architecture, Timing" and "the specification's formula"; dropped.)
+
+### rtl/bilby_correct.sv
+
+File header:
+
+> c[2k-1:2k-2] is stage k's code (k = 1..7) in {00, 01, 10}, read as D_k + 1 in {0, 1, 2};
+> c[14] is the final comparator's bit. For one input sample,
+>     d = sum_k (D_k + 1) * 2^(7-k) + c8        (0 .. 255)
+>
+> Timing: odd stages decide early in p2, even stages and the final bit early
+> in p1. dclk follows the converter clock (rising at the start of p1), so odd stages' codes are
+> captured on its rising edge and even stages' on its falling edge, each about half a period away
+> from any code change. Counted in rising edges of dclk after the period whose p1 sampled the
+> input: stage 1's code is captured at edge 1, stage 2's on the falling edge before edge 2, ...,
+> the final bit on the falling edge before edge 5. Delay lines line all eight up at edge 5 and the
+> sum is registered at edge 6: the latency is LATENCY = 6 periods, fixed.
+>
+> A code of 11 never leaves a stage (its encoder cannot form it); should one arrive, the sum is
+> held at 255 rather than wrapping. Reset is asynchronous, active low, and clears every register.
+
+(It also cited "architecture, Blocks: Correction logic" and "architecture, Timing"; dropped.)
+
+Above the sum:
+
+> the bench checks this edge by edge against a reference model of the pipeline's timing.
+
+### rtl/bilby_cosim.sv
+
+> the correction logic as ngspice's d_cosim sees it (one input vector, one output
+> vector; kit notes). in = {rst_n, clk, c[14:0]}, out = d[7:0].
+
+(The port mapping stands in the code; the pointer to the kit notes is dropped.)
+
+### flow/run.py
+
+Module docstring (the figure notes stay as comments in the code):
+
+> flow (command bench): the correction logic through the stock OpenROAD flow, sky130hd.
+>
+> Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` (slow and fast Liberty corners,
+> 5% derate in flow/constraint.sdc) in $SIGNOFF_DIR/orfs, then prints from the flow's own reports:
+>     violations       detailed-routing DRC errors plus antenna-violating nets after routing
+>     setup_slack_ns   worst setup slack over the slow and fast corners
+>     hold_slack_ns    worst hold slack over the slow and fast corners
+>     power_mw         total power at the typical Liberty corner, 25 MHz, routed parasitics, from
+>                      OpenSTA with its default input activity (flow/power_tt.tcl; an estimate)
+> Exits non-zero when the flow fails or a figure is missing.
+
+### flow/constraint.sdc
+
+> bilby-range correction logic: 25 MHz (40 ns), 5% derate early and late. Inputs are the
+> stages' codes, each stable for about half a period around the edge that captures it: a 10 ns
+> budget either side.
+
+(It cited "specification, Acceptance check" and "architecture, Timing"; dropped.)
+
+### measure/spectrum.py
+
+Module docstring (the definition now stands as a comment in sndr_db):
+
+> Spectrum of a coherent record: SNDR, SFDR and ENOB (for the model's sndr rows).
+>
+> The record holds an integer number of input cycles M in N samples (coherent sampling, M and N
+> coprime), so no window is used: the tone is bin M, DC is bin 0, and every other bin up to N/2 is
+> noise and distortion.
+>
+>     SNDR = 10 log10(P_signal / P_rest)
+
+### measure/codes.py
+
+Docstrings shortened to one line:
+
+> The conv bench's figures from one record.
+>
+> first: index of the first counted sample (start-up periods before it); count: samples counted.
+> Returns a dict of figures and per-sample arrays.
+
+> Lag of the held sample behind the input at the sampling instants, in seconds.
+>
+> The ideal instant of the rows is never moved. This is a diagnostic: the shift d that makes
+> the codes' mid-points agree best (least squares, in LSB) with the input at t_s - d. A positive
+> figure means the converter holds the input of that much earlier.
+
+### tests/test_residue.py
+
+> The residue is read where p2e's fall crosses 90% of vdd, not at 50%: a kick on o1p that
+> starts after the 90% point and before the 50% point must not be seen.
+
+### layout/*.py docstrings
+
+Multi-line function docstrings were cut to one line; where a rule or a reason mattered it stays
+as a one- or two-line comment under the docstring. The full texts as they stood:
+
+layout/cmp.py, both_sides:
+
+> Run draw on a scratch cell for the p side, then copy its shapes into cell
+> as drawn and mirrored about x = 0; returns what draw returns.
+
+layout/cmp.py, draw_capacitors:
+
+> Active units (column 0 inner, row 0 low), tabs toward the middle band, and a
+> dummy row above and below with one plate a side; returns both.
+
+layout/cmp.py, route_capacitors:
+
+> Bottom plates to their switches, top plates to the centre drops, dummies to vss.
+> C1 is the inner low unit on the p side and the inner high one on the n side,
+> so that a gradient moves the two thresholds in opposite directions.
+
+layout/cmp.py, draw_pair:
+
+> Input pair as a cross-quad: the lower row holds M1 left of the tail column
+> and M2 right of it, the upper row the reverse. Every head points up, so the
+> lower row's heads sit in the channel between the rows; returns both rows.
+
+layout/cmp.py, draw_side:
+
+> Devices and wiring of the p side of the latch (mirrored for the n side);
+> returns the points that the crossings and the ports need.
+
+layout/cmp.py, draw_kit_row:
+
+> Inverters, SR latch and done gate in one flipped row over the n-ring, placed
+> mirror-symmetric about x = 0 so that o1 and o2 meet alike inverters with alike
+> neighbours; returns the port shapes, the tap cells' outlines and the o1 pin.
+
+layout/cmp.py, draw_inputs:
+
+> o1 into its inverter (and by the mirror o2 into the other): met1 jog under
+> the ring, met2 over the ring and the kit rail, down onto the pin.
+
+layout/cmp.py, draw_exits:
+
+> in and th from their columns to the side edges on met2, below the frame;
+> returns {port: pin shape}.
+
+layout/mdac.py, draw_array:
+
+> Units, dummies and plates; returns {net: [(x, y)]}, the bottom-plate
+> tracks' ends at their buses.
+
+layout/mdac.py, draw_bsw:
+
+> Bootstrapped switch of switch width wms. nfets in a p-ring, each pfet
+> well in its own n-ring above it, the boost capacitor over both. Every net
+> has a met2 track in each region it reaches. A met1 jumper at the left joins
+> the tracks of a net that leaves the nfets' region; a well's ring side comes
+> down to its net's gate track.
+
+layout/mdac.py, place:
+
+> Instance of a block with its outline's lower left corner at (x, y);
+> returns the transformation of its port points.
+
+layout/mdac.py, draw_column:
+
+> Bootstrapped switches of one side and their stubs; returns the span of
+> each signal line beside the column.
+
+layout/ota.py, tap_strip:
+
+> Tap across a ring's inside, joined to its sides on li1 and met1. The tap
+> stops 0.3 um short of the sides, because its cuts would otherwise fall within
+> spacing of theirs.
+
+layout/ota.py, draw_mirror_row:
+
+> XM10P, XM9P, XM0, XM9N, XM10N as one diffusion of 4/1 units between
+> shorted dummies; sources on the odd columns.
+
+layout/ota.py, draw_switches:
+
+> Eight transmission gates in one row, n-devices above and p-devices below;
+> each column runs on met1 from one device to the other.
+
+layout/plot.py, arrange:
+
+> The cells side by side on one baseline; returns the layout, its top
+> cell and each cell's name and box.
+
+layout/prims.py, wire:
+
+> Straight horizontal or vertical wire between two centre points, ends extended by
+> half the width so that joined wires meet at square corners.
+
+layout/prims.py, _pad:
+
+> Metal over an array of cuts: 'around' on every side, 'along' at the ends of
+> the given direction, grown further along it to meet the minimum area.
+
+layout/prims.py, via_stack:
+
+> Cuts and pads from metal 'bottom' up to metal 'top', centred at (x, y).
+> columns x rows cuts on each level; the one-direction enclosures lie along
+> 'direction' ("h" or "v"). Returns {metal: pad DBox}.
+
+layout/prims.py, via_run:
+
+> Cuts from 'lower' to the next metal up, filling the overlap region 'shape'
+> with the enclosures kept inside it; the metals are the caller's.
+
+layout/prims.py, Mos:
+
+> A drawn MOSFET: diffusion, fingers, contacted source/drain columns and gates.
+>
+> columns[i] is the met1 strip over diffusion column i (0 .. nf), li1 when drawn
+> with sd_metal=False; even columns are the source side, odd ones the drain side.
+> gates holds the gate contact pads (met1, or li1 with gate_metal=False), one per
+> bar or head, gate_li their li1 and gate_side their sides.
+
+layout/prims.py, strap:
+
+> Connect vertical met1 strips by via1 to one horizontal met2 wire centred at
+> y. Returns (the wire, the strips as lengthened to reach it).
+
+layout/prims.py, mosfet:
+
+> Draw a MOSFET of nf fingers with shared diffusion; (x, y) is the lower left
+> corner of the diffusion, fingers are vertical (current flows along x).
+>
+> w is the width of one finger. gate is "top", "bottom" or "both" for one poly bar
+> joining every finger, or a list of "top"/"bottom" per finger for a contact head
+> on each finger (heads on one side need a finger pitch of 0.58 um, so L >= 0.3,
+> or alternate sides). gate_metal adds met1 over the gate contacts. implant draws
+> nsdm/psdm (and lvtn), well the nwell of a pfet; turn them off where the caller
+> draws one region over several devices. Returns a Mos.
+
+layout/prims.py, close_gaps:
+
+> Merge shapes of each layer in 'names' that lie closer than the layer's
+> minimum spacing, as drawn devices placed side by side leave implant slivers.
+
+layout/prims.py, Ring:
+
+> A tap ring: 'outer' is its outer edge, 'inner' the free region inside,
+> 'sides' the met1 strips (bottom, right, top, left).
+
+layout/prims.py, tap:
+
+> Straight tap strip (p+ in the substrate, or n+ with its nwell) with licons,
+> li1 and optionally met1. Returns (met1 or li1 DBox, tap DBox).
+
+layout/prims.py, guard_ring:
+
+> Tap ring whose outer edge is the box (x0, y0, x1, y1): p+ to the substrate
+> ("p", for nfets) or n+ in an nwell that covers the whole ring and its inside
+> ("n", for pfets). The caller keeps devices 0.27 um (diffusion to tap) inside
+> the ring, and for "n" nfets 0.34 um outside the nwell. Sides left out of
+> metal_sides carry li1 only, so that met1 wires may cross them; ring.sides
+> then holds their li1 strip.
+
+layout/prims.py, mim:
+
+> sky130_fd_pr__cap_mim_m3_1 of w x l um; (x, y) is the lower left corner of
+> capm. The met3 bottom plate encloses capm by 0.14 um, plus the extra widths in
+> 'plate' (left, bottom, right, top) where the caller lands via2 (keep via2 0.1
+> um off capm). The met4 top plate covers capm and is joined to it by a via3
+> array; top_plate gives its extent when it must differ. A different bottom
+> plate must stay 1.2 um away, other met3 1.34 um from capm.
+
+layout/prims.py, kit_pins:
+
+> {pin: [DBox]} of a kit cell in its own coordinates: li1 pin shapes, and the
+> met1 rails (VPWR, VGND).
+
+layout/prims.py, place_kit_cell:
+
+> Place a kit standard cell with its lower left corner (outline) at (x, y);
+> flip mirrors it about its horizontal centre line (VPWR at the bottom), mirror
+> about its vertical one. hd cells carry no taps: place tapvpwrvgnd_1 within
+> 15 um of every diffusion.
+
+layout/prims.py, strap:
+
+> Join the met1 columns 'indices' by vias to a horizontal met2 strap centred
+> at height y; the column strips are lengthened to reach it. Returns the strap.
+
+layout/stage.py, draw_outputs:
+
+> Outputs off their risers on met4, down both sides and in on the MDAC's
+> feedback-switch stubs.
+
+layout/stage.py, left_stubs:
+
+> {left end x: [y]} of the met2 stubs that end on the MDAC's left rails and
+> signal lines.
+
+layout/stage.py, draw_mdac_left:
+
+> Rails, refp, inp and inn of the MDAC; returns the end of the stub that
+> joins outp to its feedback switch.
+
+layout/stage.py, draw_mdac_top:
+
+> pse, pseb and vcmi from the outermost of their stubs on the upper gate
+> row's p side, up into the gap under the OTA and left to their spines.
+
+layout/stage.py, draw_axis_rails:
+
+> psb, pab, pseb and vcmi up the axis to met4 runs over to their spines.
+> The stacks' pads are 0.4 x 0.6 um, so that they keep within 0.56 um of the
+> axis and still meet the met3 and met4 minimum areas.
+
+layout/stage.py, draw_lat:
+
+> lat from the p side's lat line to the axis, down on met3 to a line under
+> both comparators; returns the line.
+
+layout/stage.py, draw_sides:
+
+> Supplies and the lower clock rails: from XCMPH's outer side to the
+> spines, and across the middle from XCMPH to XCMPL.
+
+layout/stage.py, drop:
+
+> via2 from the track down to met2 at x. Drops of one net closer than
+> their pads allow are bridged on met2.
+
+### layout/*.py floorplan notes
+
+layout/cmp.py, after the imports:
+
+> The p side (tp, b1p, b2p, inp, thp) lies at x < 0 and the n side mirrors it.
+> Switch n-devices sit in a p-ring, p-devices in an n-ring above it, and each
+> switch's n and p columns share met1 lines through the band between the rings.
+> The capacitor array (met3/met4) lies over the devices; the latch takes the centre.
+> The latch is drawn once for the p side and copied mirrored, so that every net
+> of one side (x1, o1, tp) sees what its twin sees; only the places where a net
+> must cross the axis are drawn apart.
+
+layout/mdac.py, capacitor array:
+
+> Sixteen 75 fF units, 4 x 4, inside a ring of dummies tied to vss. Row 0 is the
+> top row. Every type has its centroid at the centre, and Cs and Cf of one side
+> occupy the same rows and columns, so their ratio also holds under a quadratic
+> gradient. Top plates: sump on the outer columns, joined over row 0; sumn on the
+> two inner columns.
+
+layout/mdac.py, gate tracks:
+
+> Gate tracks, bottom to top. Lower gate lines rise to them and upper ones come
+> down, so two lines of different nets that share an x keep a track between
+> their ends: MNP2 (g) under MPP (m), MNP1 (m) under the vdd well's tie, MNG1
+> (t) under MPK (psb), MNG3 (psb) under MNK (ps).
+
+layout/mdac.py, floorplan:
+
+> The p side lies at x < 0 and the n side is its mirror image. Beside the array
+> each side has a column of bootstrapped switches, then their signal lines and
+> the clock and supply rails, which turn under the lower gate row and run across.
+> Both gate rows sit under the dummy ring. The upper row takes its supply and vcmi
+> through the channel beside the array, so no clock rail comes near the summing
+> nodes.
+
+layout/stage.py, placement:
+
+> The MDAC sits at the origin. The OTA is mirrored about x and placed above it,
+> so that its inputs face the summing-node drops at the MDAC's top edge and its
+> outputs and CMFB clocks lie at the far end. The comparators and the encoder
+> row sit under the MDAC's bus. Shared nets run on met3 spines beside the MDAC
+> and reach the blocks on met2 (met1 for the supplies); the OTA outputs come
+> down both sides on met4.
+
+layout/stage.py, comparator inputs:
+
+> in and th leave both sides of each comparator on met2, rise on met4 where
+> their met3 pads clear the capacitors, and drop onto met3 lines under the
+> comparators; refp and refn reach the lines down their spines, inp and inn
+> down met3 risers outside the spines. The line and the riser give the
+> via3 pads their area, so the pads stay narrow.
+

@@ -7,9 +7,9 @@ extracted by signoff with capacitance only. The table compares each block's main
 schematic and on the extraction at the four corners, without mismatch. Schematic figures are `signoff sim
 signoff/adc.toml BENCH` runs, extracted ones the `signoff run signoff/core.toml` of run D (the
 clean-clone `.ci/run` of commit 832025d, whose netlists the final commit keeps) and, for the threshold error, `signoff sim
-signoff/core.toml cmp_offset` on the same netlist, all of 2026-12-23. The converter itself is
-still simulated on the schematic (signoff/pending: extracted_converter); section 3 gives a trial
-of its benches on the extraction.
+signoff/core.toml cmp_offset` on the same netlist, all of 2026-12-23. The converter's configuration
+simulates the schematics; section 3 gives its run on the extraction (signoff/pending:
+extracted_converter).
 
 | Figure | View | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -53,45 +53,40 @@ from pex) from the same run.
 doc/layout_cells.png shows the three leaf cells and doc/layout_stage.png the stage
 (`python3 layout/plot.py` after `make layout`).
 
-## 3. The converter's benches on the extraction
+## 3. The converter's configuration on the extraction
 
-`make extracted` has signoff extract the four drawn cells and merges Magic's parallel fingers
-into one kit device with m and mult (layout/merge.py), so that the flat stage holds 430 device
-lines instead of 709 with its capacitance unchanged. The table gives a trial of
-signoff/adc.toml with ota, mdac, cmp and stage taken from these netlists, against the unchanged
-configuration. Each figure is one `signoff sim signoff/adc.toml BENCH --samples 0` of
-2026-12-23 on commit 89a22df's netlists, the machine shared with other runs.
+`make extracted` has signoff extract the drawn cells and merges Magic's parallel fingers into one
+kit device with m and mult (layout/merge.py), so that the flat stage holds 438 device lines
+instead of 749 with its capacitance unchanged. Run G is `.ci/run` on a clean clone of commit
+fda7728 (2026-12-23, 8 cores), in which signoff/adc.toml took ota, mdac, cmp, stage and the
+sampling switch mdac_bsw from these netlists, every stage of the converter being the flat
+extraction of stage. Its verdict was SIGNOFF FAIL, so the configuration returned to the
+schematics and keeps the extraction as a record. The table gives run G's figures, with mismatch
+where the row has it.
 
-| Figure | Corner | Schematic | Extracted, merged |
-|---|---|---|---|
-| residue err_mv (mV) | tt | 0.34 | 0.33 |
-| residue err_mv (mV) | ss_cold | 0.69 | 1.78 |
-| ota_pm pm_deg (deg) | tt | 80.8 | 82.9 |
-| ota_pm op_err_mv (mV) | tt | 3.71 | 1.61 |
-| ota_pm7 pm_deg (deg) | tt | 78.9 | 80.6 |
-| cmp_delay t_decide_ns (ns) | ss_cold | 0.68 | 1.38 |
-| cmp_offset thr_err_mv (mV) | tt | -0.53 | +0.77 |
-| bsw_stress vmax_v (V) | tt | 1.850 | **1.975** |
-| conv code_err_lsb | tt | 1 | 1 |
-| conv code_err_lsb | ff_cold | 1 (run E) | 1 |
-| conv transient (s) | tt | 1160 | 1559 |
-| conv transient (s) | ff_cold | 3061 (run E, CI load) | 2259 |
+| Row | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| conv, code error (LSB) | 1 | 1 | **2** | **no result** | 2 (tt 1) |
+| conv, held-sample lag, lag_ns | 0.25 | 0.37 | 0.49 | | |
+| conv, transient (s) | 2480 | 2462 | 2607 | | |
+| power (mW) | 8.63 | | | | 17 |
+| residue, worst of 10 mismatch samples (mV) | 0.57 | 1.58 | **4.96** | 0.58 | 2 |
+| ota_pm, phase margin (deg) | 82.9 | 89.9 | 94.2 | 80.1 | 60 |
+| ota_pm7, phase margin (deg) | 80.6 | 87.5 | 86.1 | 77.5 | 60 |
+| cmp_delay (ns) | | 0.99 | 1.38 | | 3 |
+| cmp_offset, 3 sigma of 30 samples (mV) | -28.3 / +30.4 | | | | 60 |
+| bsw_stress (V) | 1.848 | 1.758 | 1.762 | 1.941 | 1.95 |
+| sndr_model (dB) | | 49.88 | **no result** | | 46 |
 
-The bootstrapped switches' device voltages exceed the 1.95 V row on the extraction: the n-side
-refp DAC switch's MPK sees 1.975 V gate-source for 0.15 ns at tt, because the extracted select
-complement (snb) undershoots to -175 mV and overshoots to 1.94 V where the schematic's stays
-within a few tens of millivolts of the rails. The bench reads the MDAC's inner nets by their flat
-names (xs1.xmdac_xssp_g for xs1.xmdac.xssp.g) on the extraction. The model's characterization
-deck for the switch resistance instantiates mdac_bsw, which a flat extraction does not hold, so
-the converter bench's agreement figure could not be formed on the extraction.
+Three items failed. At ff_cold ngspice found no operating point for the whole converter (gmin
+and source stepping failed, then "timestep too small" at the initial point), so conv, code11 and
+model_agree had no value there. At ss_cold the residue sits at 1.60 to 2.25 mV over the ten
+mismatch samples and 4.96 mV in sample 3, against 1.77 mV on the same stage without mismatch:
+the drawn stage's 2.6 pF of wiring leaves the slow corner's settling no margin. The model's
+characterization failed at ss_cold because the extracted stage's codes differed between its
+short and long runs, and with it the check of the OTA cascode-mirror fault, whose row then failed
+without the fault. The 100x latch-tail fault was caught on the extraction; the 10x one was not.
 
-In the conv trial the composed deck held the flat stage from the extraction ahead of the
-schematic stage that the bench's own includes add; ngspice keeps the first definition and
-ignores the second (its log warns of the redefinition), so the trial's figures are those of
-the flat stage. The planted faults that patch a drawn cell's schematic reach a converter that
-simulates the extraction only if the patch changes the layout generator too. Such two-sided
-patches were drawn and matched by LVS in a copy of the project: on the extraction the OTA's
-cascode-mirror fault reads a0_db 35.6 against 72.2 (ota_pm, tt), the 10x latch tail decides in
-1.74 ns at ss_hot and 1.94 ns at ss_cold (still inside 3 ns, so it stays a listed miss), and the
-100x tail gives no decision at either slow corner. The same comparator without a fault decides
-in 0.99 ns at ss_hot on the merged extraction.
+The bootstrapped switches' device voltages, which read 1.975 V at tt on the first drawn stage,
+are within the row at every corner on the extraction after two changes in the drawn MDAC and
+switch (doc/design-notes.md, Bootstrapped switch device voltages).
