@@ -336,8 +336,8 @@ def document(run):
         "# Model records", "",
         "The real-number model of the converter (model/bilby_pipeline.sv with the correction logic",
         "rtl/bilby_correct.sv, in Icarus through model/tb_model.sv) takes its parameters from the",
-        "block characterization decks of model/char, run at each corner on the drawn cells'",
-        "extraction. This document holds the model's long records, which no row of the signoff",
+        "block characterization decks of model/char, run at each corner on the cells that",
+        "signoff/adc.toml lists. This document holds the model's long records, which no row of the signoff",
         "configuration uses: code-density linearity, SNDR, SFDR and ENOB against input frequency,",
         "and the response to an input beyond full scale. Every figure comes from the model, not from",
         "a transistor run.", "",
@@ -474,8 +474,8 @@ def document(run):
     else:
         out += ["No file of the model, its characterization decks, the cells, the logic or the",
                 "measurement changed during the run, so every corner ran on the same inputs."]
-    out += ["The cells are the drawn cells' extraction (make extracted), and mismatch is left out",
-            "(--samples 0)."]
+    out += ["The cells are those of signoff/adc.toml, as signoff's last line below names them, and",
+            "mismatch is left out (--samples 0)."]
     if absent:
         out += [f"No record came back from {', '.join(absent)}; signoff's output below gives the reason."]
     out += ["", "Not run here: the model with its noise off, comparator offsets drawn from mismatch",

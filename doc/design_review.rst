@@ -16,8 +16,10 @@ were bootstrapped (S1 to S3 for the review's second round of cases, V1 to V5 for
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with its latest result. Figures are transistor-level on the schematic unless
 the row says extracted or model. "Run A" is the whole `.ci/run` of the first cut; "run D" is
-the whole `.ci/run` on a clean clone of commit 832025d (2026-12-23); a named `signoff sim` is a
-single bench run of the same day on the netlist described.
+the whole `.ci/run` on a clean clone of commit 832025d (2026-12-23); run G is the same on commit
+fda7728 with the converter on the drawn cells' extraction, and run H on commit @@H_COMMIT with the
+converter on the schematics; a named `signoff sim` is a single bench run of the same day on the
+netlist described.
 
 The severity scale is: high, the converter misses a binding row or fails outright; medium, a
 row is met without margin or a check can pass a broken circuit; low, cost or time only.
@@ -107,10 +109,10 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - high
      - layout/core.py draws ota, mdac, cmp and stage; signoff/core.toml checks DRC, LVS and
        extraction
-     - ota, mdac, cmp and stage: DRC clean, LVS match (signoff run signoff/core.toml); the
-       extracted stage's residue 0.32, 1.01, 1.78, 0.40 mV at tt, ss_hot, ss_cold, ff_cold (row
-       core_residue, signoff sim); the converter on the extraction is open (signoff/pending:
-       extracted_converter)
+     - ota, mdac, cmp, stage and the sampling switch: DRC clean, LVS match (signoff/core.toml,
+       run H); the extracted stage's residue @@CORE_RES mV at tt, ss_hot, ss_cold, ff_cold (row
+       core_residue, run H); the whole converter on the extraction (run G) failed at ff_cold and
+       ss_cold and stays open (signoff/pending: extracted_converter)
    * - S2
      - The residue bench never gave the OTA the short settling time of a late decision
      - medium
@@ -131,11 +133,11 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - MNG1 gated by t above MNG2 (gate vdd) and MNG3 (psb), so the discharge of g is shared
        by two devices; the head-start node m held at vdd by MPK; MPG's gate switched from m, so
        MPG connects only after the head start and x no longer dips below vss
-     - bsw_stress row: vmax_v 1.85, 1.75, 1.76, 1.95 V at tt, ss_hot, ss_cold, ff_cold, none
-       over 1.95 V (signoff sim); at the crossing ss, 1.9 V, -20 C 1.956 V for 0.08 ns on a refp
-       DAC switch, from the DAC selects' overshoot: a listed miss (signoff/pending); on the
-       drawn stage's extraction 1.975 V at tt (doc/extracted.md, section 3), a listed miss
-       (signoff/pending: extracted_converter)
+     - bsw_stress row: vmax_v @@BSW V at tt, ss_hot, ss_cold, ff_cold on the schematic (run H)
+       and 1.848, 1.758, 1.762, 1.941 V on the extraction (run G), none over 1.95 V, after the
+       drawn MDAC's selects were moved apart from their complements and m was given a gate
+       capacitor (MCM); at the crossing ss, 1.9 V, -20 C 1.9497 V on the schematic and 1.968 V
+       for 0.16 ns on the extraction, a listed miss (signoff/pending: bsw_stress_crossing)
    * - V2
      - The simulation-time budget could not close: a 2-core machine needed over 135 minutes
      - medium
@@ -148,7 +150,8 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
        180 core-minute budget. Run E took 294.5 core-minutes. A second round of simulator
        settings and a shorter start-up gained nothing that could be taken (design notes,
        Simulation time); the kit's per-device cost holds the converter at about 1160 s a corner
-       alone (signoff/pending: ci_time)
+       alone. Run G, the converter on the extraction, took 3329 s and 300.9 core-minutes; run H
+       @@CI_WALL s and @@CI_CPU core-minutes (signoff/pending: ci_time)
    * - V3
      - The inter-stage wire estimate was lost from benches that build stages directly
      - medium
@@ -168,5 +171,9 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
    * - V5
      - The model's comparator offsets had no source at the slow corners
      - medium
-     - The model bench measures the offset spread at its own corner under seeded mismatch
-     - Not built yet (signoff/pending: model_ota_noise and the model's offsets)
+     - The model bench runs 24 comparators under seeded mismatch at its corner and draws every
+       threshold from that sigma; its noise comes from .noise decks of the sampling network and
+       the OTA network (stage 7 its own)
+     - sndr_model @@SNDR dB at ss_hot, ss_cold, with the sigma and the largest drawn offset
+       printed beside it (run H); the breakdown shows the thresholds alone at the quantization
+       figure

@@ -1,26 +1,20 @@
-// bilby-range: real-number model of the pipeline (specification, The product; architecture,
-// Benches: model). One call of convert() takes one input sample through the seven 1.5-bit stages
-// and the final comparator and returns their codes, as the transistors would present them to the
-// correction logic. Every parameter comes from the block characterization at one corner.
-//
-// Per sample (differential volts, Vref = v(refp) - v(refn)):
-//   input network:  v0 = vin - tau(vin) * dvin/dt            first-order tracking lag of the input
+// ------------------------------------------------------------------------------
+// bilby_pipeline.sv  Real-number model of the seven stages
+// ------------------------------------------------------------------------------
+
+// ---- equations ------------------------------------------------------------------
+// Differential volts, Vref = v(refp) - v(refn), one call of convert() a sample:
+//   input network:  v0 = vin - tau(vin) * dvin/dt            first-order tracking lag
 //                   tau(v) interpolated between tau_lo (v = -Vref), tau_mid (0), tau_hi (+Vref)
-//   stage k = 1..7: v  = v + n_k * N(0, 1)                   the sampling network's and the OTA's
-//                                                            noise (.noise), referred to the stage
-//                                                            input
+//   stage k = 1..7: v  = v + n_k * N(0, 1)                   input-referred noise from .noise
 //                   hi = v > th_hi[k],  lo = v > th_lo[k]     comparator thresholds with offsets
 //                   D  = +1 (hi.lo), 0 (hi xor lo), -1 (neither); code = D + 1
-//                   r  = g[k] * v - h[k] * D * Vref           closed-loop gain (residue slope) and
-//                                                            DAC step, both from the residue bench
-//                   r  = r - e[k] * r                        incomplete settling at the end of
-//                                                            amplification, a fraction of the output
+//                   r  = g[k] * v - h[k] * D * Vref           residue slope and DAC step
+//                   r  = r - e[k] * r                        incomplete settling
 //                   r  = clamp(r, -vsat, +vsat)              OTA output swing
 //   final bit:      c8 = v > th8
-//
-// Parameters are read from a text file of `name value` lines (model/char writes it); a name that
-// is missing is an error, never a default, and so is a noise figure that is not above zero while
-// the noise is on.
+// A parameter missing from the file is an error, never a default, and so is a noise figure that
+// is not above zero while the noise is on.
 
 `timescale 1ns / 1ps
 

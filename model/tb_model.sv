@@ -1,13 +1,8 @@
-// bilby-range: the model's bench. The pipeline model (model/bilby_pipeline.sv) converts each input
-// sample into stage codes, which drive the correction logic (rtl/bilby_correct.sv) with the
-// converter's timing (architecture, Timing: stage k decides sample n at (2n + k) T/2 + TDEC). The
-// bench checks every output word against the specification's formula on the model's own codes
-// (self-checking: `word_mismatches`), and writes the words, one a line, to +out.
-//
-// Input, one of:
-//   +tone: N samples of a coherent sine, +n=N +m=M (cycles) +ampl=V (differential peak) +fs=HZ
-//   +vin=FILE: lines `vin slope` (V, V/s), one a sample (the transistor run's samples)
-// Always: +params=FILE, +noise=0|1, +seed=S, +out=FILE.
+// ------------------------------------------------------------------------------
+// tb_model.sv  Model testbench through the correction logic
+// ------------------------------------------------------------------------------
+// Stage k decides sample n at (2n + k) T/2 + TDEC. Every output word is checked against the
+// transfer formula on the model's own codes (word_mismatches).
 
 `timescale 1ns / 1ps
 
