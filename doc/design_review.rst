@@ -17,7 +17,7 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
 run that covers it with its latest result. Figures are transistor-level on the schematic unless
 the row says extracted or model. "Run A" is the whole `.ci/run` of the first cut; "run D" is
 the whole `.ci/run` on a clean clone of commit 832025d (2026-12-23); run G is the same on commit
-fda7728 with the converter on the drawn cells' extraction, and run H on commit @@H_COMMIT with the
+fda7728 with the converter on the drawn cells' extraction, and run H on commit 44beafe with the
 converter on the schematics; a named `signoff sim` is a single bench run of the same day on the
 netlist described.
 
@@ -110,7 +110,7 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - layout/core.py draws ota, mdac, cmp and stage; signoff/core.toml checks DRC, LVS and
        extraction
      - ota, mdac, cmp, stage and the sampling switch: DRC clean, LVS match (signoff/core.toml,
-       run H); the extracted stage's residue @@CORE_RES mV at tt, ss_hot, ss_cold, ff_cold (row
+       run H); the extracted stage's residue 0.32, 1.00, 1.93, 0.36 mV at tt, ss_hot, ss_cold, ff_cold (row
        core_residue, run H); the whole converter on the extraction (run G) failed at ff_cold and
        ss_cold and stays open (signoff/pending: extracted_converter)
    * - S2
@@ -133,7 +133,7 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - MNG1 gated by t above MNG2 (gate vdd) and MNG3 (psb), so the discharge of g is shared
        by two devices; the head-start node m held at vdd by MPK; MPG's gate switched from m, so
        MPG connects only after the head start and x no longer dips below vss
-     - bsw_stress row: vmax_v @@BSW V at tt, ss_hot, ss_cold, ff_cold on the schematic (run H)
+     - bsw_stress row: vmax_v 1.844, 1.743, 1.752, 1.941 V at tt, ss_hot, ss_cold, ff_cold on the schematic (run H)
        and 1.848, 1.758, 1.762, 1.941 V on the extraction (run G), none over 1.95 V, after the
        drawn MDAC's selects were moved apart from their complements and m was given a gate
        capacitor (MCM); at the crossing ss, 1.9 V, -20 C 1.9497 V on the schematic and 1.968 V
@@ -151,7 +151,7 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
        settings and a shorter start-up gained nothing that could be taken (design notes,
        Simulation time); the kit's per-device cost holds the converter at about 1160 s a corner
        alone. Run G, the converter on the extraction, took 3329 s and 300.9 core-minutes; run H
-       @@CI_WALL s and @@CI_CPU core-minutes (signoff/pending: ci_time)
+       4738 s and 382.2 core-minutes (signoff/pending: ci_time)
    * - V3
      - The inter-stage wire estimate was lost from benches that build stages directly
      - medium
@@ -174,6 +174,6 @@ row is met without margin or a check can pass a broken circuit; low, cost or tim
      - The model bench runs 24 comparators under seeded mismatch at its corner and draws every
        threshold from that sigma; its noise comes from .noise decks of the sampling network and
        the OTA network (stage 7 its own)
-     - sndr_model @@SNDR dB at ss_hot, ss_cold, with the sigma and the largest drawn offset
+     - sndr_model 49.84, 49.89 dB at ss_hot, ss_cold, with the sigma and the largest drawn offset
        printed beside it (run H); the breakdown shows the thresholds alone at the quantization
        figure

@@ -65,7 +65,7 @@ def residue_plot(spec):
 
 
 def spectrum_plot(spec):
-    words = np.loadtxt(need(os.path.join(spec, "model", "ss_hot", "words_25_1.txt")))
+    words = np.loadtxt(need(os.path.join(spec, "model", "ss_hot", "char25", "all.txt")))
     n, m = len(words), 1983
     s, sfdr = spectrum.sndr_db(words, m)
     p = np.abs(np.fft.rfft(words - words.mean())) ** 2
@@ -76,7 +76,7 @@ def spectrum_plot(spec):
     ax.set_ylim(-120, 5)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("dBc")
-    ax.set_title(f"Model, 25 MS/s, 12.10 MHz, slow-hot parameters: SNDR {s:.1f} dB, SFDR {sfdr:.1f} dB",
+    ax.set_title(f"Model, 25 MS/s, 12.10 MHz, slow-hot parameters, noise and drawn offsets: SNDR {s:.1f} dB, SFDR {sfdr:.1f} dB",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(DOCS, "model_spectrum.png"), dpi=90)

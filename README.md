@@ -7,7 +7,8 @@ with switched-capacitor common-mode feedback, two dynamic comparators with capac
 a final one-bit comparator, a non-overlapping clock generator and a bias block, all hand-written
 SPICE on the kit's devices; delay alignment and digital correction in synthesisable SystemVerilog.
 Supply 1.7 to 1.9 V, -20 to 85 C; one 8-bit word a clock after a fixed latency of 6 periods. The
-first stage's OTA, MDAC and comparator are drawn with klayout.db, DRC and LVS clean.
+first stage is drawn with klayout.db as one cell (OTA, MDAC, two comparators and the encoder),
+DRC and LVS clean.
 
 What sets the design apart: every block is designed against its real neighbours from the first
 cut. The OTA is sized and benched with an instance of the next stage as its load, not a guessed
@@ -40,56 +41,62 @@ OTA had been sized against 1 pF). See "The OTA's load" below. The datasheet is d
 
 ## Results
 
-Figures come from the schematic, the extracted layout or the model, as each row says. "Run F" is
-`.ci/run` on a clean clone of commit 89a22df on 2026-12-23 (`make test`: pytest, the drawn
-cells' extraction, then `signoff run` on signoff/core.toml and signoff/adc.toml; 3227 s wall and 246.9 core-minutes on 8
-cores). Its verdicts were SIGNOFF PASS for signoff/core.toml (the drawn cells) and SIGNOFF OPEN for
-signoff/adc.toml, whose only failing item is the listed 10x latch-tail fault. Every item that
-fails and every part not yet built stands in signoff/pending with its reason. Only a SIGNOFF PASS
-of every configuration is a sign-off. The converter's configuration still simulates the
-schematics. doc/extracted.md gives a trial of it on the drawn cells' extraction, where the
-bootstrapped switches' device voltage reads 1.975 V against 1.95 V.
+Figures come from the schematic, the extracted layout or the model, as each row says. "Run H" is
+`.ci/run` on a clean clone of commit 44beafe on 2026-12-23 (`make test`: pytest, the drawn
+cells' extraction, then `signoff run` on signoff/core.toml and signoff/adc.toml, 8 cores). Its
+verdicts were SIGNOFF PASS for signoff/core.toml (the drawn cells) and SIGNOFF FAIL for
+signoff/adc.toml: the converter at ff_cold ran past the bench's 60-minute limit (its transient
+took 3527 s on the loaded machine), so conv, code11 and model_agree had no value there. The
+limit is now 80 minutes (commit 6b3ba53); a whole CI run of that commit has not been made.
+Every item that fails and every part not yet built stands in signoff/pending with its reason,
+and only a SIGNOFF PASS of every configuration is a sign-off. The converter's configuration
+simulates the schematics; on the drawn first stage's extraction (run G, doc/extracted.md) it
+failed at ff_cold and ss_cold.
 
 | Row (limit) | Figure | Source, run |
 |---|---|---|
-| conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | schematic, run F |
-| conv: code error at every corner (<= 2 LSB) | **1 LSB** at every corner | schematic, run F |
-| code11: stage codes of 11 (0) | **0** at every corner | schematic, run F |
-| power: supply power at typical, 25 MS/s (<= 17 mW) | **7.77 mW** (logic 0.15 mW more: 7.92 mW for the IP) | schematic, run F; logic from the flow |
-| residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **0.83 mV** worst (ss_cold sample 3) | schematic, run F |
-| core_residue: the same, the drawn stage's extraction, no mismatch (<= 2 mV) | **1.77 mV** worst (ss_cold); 0.32 tt, 1.01 ss_hot, 0.44 ff_cold | extracted, run F |
-| ota_pm: OTA loop phase margin (>= 60 deg) | **77.1 deg** worst (ff_cold); 80.8 tt, 89.5 ss_hot, 92.8 ss_cold | schematic, run F |
-| core_ota_pm: the same, extracted OTA, MDAC and comparators | **80.1 deg** worst (ff_cold); 82.9 tt, 89.9 ss_hot, 94.2 ss_cold | extracted, run F |
-| ota_pm_stage7: stage 7's loop with its own load (>= 60 deg) | **75.2 deg** worst (ff_cold); 78.9 tt, 86.8 ss_hot, 85.2 ss_cold | schematic, run F |
-| cmp_delay: decision at 2 mV overdrive, slow corners (<= 3 ns) | **0.68 ns** (ss_cold), 0.58 ns (ss_hot) | schematic, run F |
-| core_cmp_delay: the same, extracted comparator | **1.42 ns** (ss_cold), 1.02 ns (ss_hot) | extracted, run F |
-| cmp_offset: threshold error, 3 sigma of 30 samples (+/-60 mV) | **-30.4 / +27.5 mV** | schematic, run F |
-| startup: bias settling after the supply ramp (<= 5 us) | **0 us** at every corner | schematic, run F |
-| bsw_stress: worst device voltage of the bootstrapped switches (<= 1.95 V, the project's row) | **1.948 V** (ff_cold); 1.85 tt, 1.75 ss_hot, 1.76 ss_cold | schematic, run F |
-| model_agree: model against transistors, same 100 samples (<= 1 LSB) | **1 LSB** at tt, ss_hot and ss_cold | model and schematic, run F |
-| sndr_model: SNDR at 12.1 MHz, slow-corner parameters (>= 46 dB) | **49.91 dB** (ss_hot), 49.94 dB (ss_cold) | model, run F (noise: kT/C only) |
-| sndr_model_40 (stretch, >= 45 dB) | **49.83 dB** (ss_cold), 49.85 dB (ss_hot) | model, run F |
-| logic_bench, logic_reset (0, 0) | **0 mismatches, 0 unknown bits** at 25 and 40 MS/s | logic, run F |
-| flow: violations, setup and hold slack, slow and fast, 5% derate | **0; +9.15 ns; +0.12 ns** | logic through the stock flow, run F |
+| conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | schematic, run H |
+| conv: code error at every corner (<= 2 LSB) | **1 LSB** at tt, ss_hot, ss_cold; ff_cold @@CFF | schematic, run H; ff_cold @@CFFRUN |
+| code11: stage codes of 11 (0) | **0** at tt, ss_hot, ss_cold | schematic, run H |
+| power: supply power at typical, 25 MS/s (<= 17 mW) | **7.89 mW** (logic 0.15 mW more: 8.04 mW for the IP) | schematic, run H; logic from the flow |
+| residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **0.79 mV** worst (ss_cold sample 5) | schematic, run H |
+| core_residue: the same, the drawn stage's extraction, no mismatch (<= 2 mV) | **1.93 mV** worst (ss_cold); 0.32 tt, 1.00 ss_hot, 0.36 ff_cold | extracted, run H |
+| ota_pm: OTA loop phase margin (>= 60 deg) | **77.1 deg** worst (ff_cold); 80.8 tt, 89.5 ss_hot, 92.8 ss_cold | schematic, run H |
+| core_ota_pm: the same, extracted OTA, MDAC and comparators | **80.1 deg** worst (ff_cold); 82.9 tt, 89.9 ss_hot, 94.2 ss_cold | extracted, run H |
+| ota_pm_stage7: stage 7's loop with its own load (>= 60 deg) | **75.2 deg** worst (ff_cold); 78.9 tt, 86.8 ss_hot, 85.2 ss_cold | schematic, run H |
+| cmp_delay: decision at 2 mV overdrive, slow corners (<= 3 ns) | **0.68 ns** (ss_cold), 0.58 ns (ss_hot) | schematic, run H |
+| core_cmp_delay: the same, extracted comparator | **1.42 ns** (ss_cold), 1.02 ns (ss_hot) | extracted, run H |
+| cmp_offset: threshold error, 3 sigma of 30 samples (+/-60 mV) | **-30.4 / +27.5 mV** | schematic, run H |
+| startup: bias settling after the supply ramp (<= 5 us) | **0 us** at every corner | schematic, run H |
+| bsw_stress: worst device voltage of the bootstrapped switches (<= 1.95 V, the project's row) | **1.941 V** (ff_cold); 1.844 tt, 1.743 ss_hot, 1.752 ss_cold | schematic, run H |
+| model_agree: model against transistors, same 100 samples (<= 1 LSB) | **1 LSB** at tt, ss_hot and ss_cold | model and schematic, run H |
+| sndr_model: SNDR at 12.1 MHz, slow-corner parameters, noise and drawn offsets on (>= 46 dB) | **49.84 dB** (ss_hot), 49.89 dB (ss_cold) | model, run H |
+| sndr_model_40 (stretch, >= 45 dB) | **49.80 dB** (ss_hot), 49.82 dB (ss_cold) | model, run H |
+| logic_bench, logic_reset (0, 0) | **0 mismatches, 0 unknown bits** at 25 and 40 MS/s | logic, run H |
+| flow: violations, setup and hold slack, slow and fast, 5% derate | **0; +9.15 ns; +0.12 ns** | logic through the stock flow, run H |
 
-Other figures of run F: the converter's transient took 1474, 1501, 1600 and 2731 s at tt, ss_hot, ss_cold
-and ff_cold with the other runs sharing the 8 cores. The held sample lags the input by 0.23, 0.37, 0.36 and 0.15 ns
-(lag_ns, a diagnostic fit). The rows' instant stays the 50% fall of p1e. Without mismatch, the
-stage's output common mode sits within 11 mV of 0.9 V at the end of amplification (cm_mv). Over
-the 40 mismatch runs of run F it sat within 27.5 mV. The model's noise is only the sampling
-networks' kT/C, so its SNDR is near the ideal 49.96 dB and is not yet a noise figure.
+Other figures of run H: the converter's transient took 1956, 1978, 2130 and 3527 s at tt, ss_hot,
+ss_cold and ff_cold with the other runs sharing the 8 cores. The held sample lags the input by
+0.24, 0.38, 0.35 and 0.16 ns (lag_ns, a diagnostic fit); the rows' instant stays the 50% fall of
+p1e. The model's input-referred noise a stage is 157 uV (stages 1 to 6) and 170 uV (stage 7) at
+ss_hot, 129 and 141 uV at ss_cold, from .noise decks; its comparator thresholds are drawn with
+the 6.9 mV sigma that 24 comparators under seeded mismatch gave at each slow corner (largest
+drawn offset 23 mV). The stage's output common mode at the end of amplification (cm_mv) sits
+within 10.7 mV of 0.9 V on the extraction without mismatch (signoff/core.toml, run H) and within
+51.6 mV over the 40 mismatch runs on the schematic.
 
-The drawn cells, from signoff's DRC, LVS and extraction (run F):
+The drawn cells, from signoff's DRC, LVS and extraction (run H):
 
 | Cell | Area (um2) | Wiring (fF) | DRC, LVS |
 |---|---|---|---|
 | ota | 3208.5 | 571.6 | clean, match |
-| mdac | 5786.2 | 1286.3 | clean, match |
+| mdac | 6044.0 | 1329.4 | clean, match |
 | cmp | 430.2 | 157.2 | clean, match |
-| stage | 17743.6 | 2570.4 | clean, match |
+| mdac_bsw (the sampling switch alone) | 275.2 | 93.9 | clean, match |
+| stage | 17743.6 | 2612.7 | clean, match |
 
 doc/layout_stage.png shows the drawn stage; doc/extracted.md compares schematic and extracted
-figures corner by corner.
+figures corner by corner, and doc/datasheet.md gives the figures at every corner.
 
 ## The OTA's load
 
@@ -123,10 +130,13 @@ Two commands, from the project's root:
   configuration in signoff/, whole. `.ci/run` calls it.
 
 Both install the Python packages that the project imports (requirements.txt) and draw the layout
-first. Other targets: `make layout` (build/layout/*.gds), `make extracted` (the drawn cells' extraction, parallel fingers merged, build/merged/), `make logic`, `make flow`,
+first. Other targets: `make layout` (build/layout/*.gds), `make extracted` (the drawn cells'
+extraction, parallel fingers merged, build/merged/), `make logic`, `make flow`,
 `make conv-hand CORNER=ss_cold` (the whole converter outside signoff), and, outside CI,
 `make records` (benches that no row uses, doc/records.md) and `make crossings` (each block's
-shortest bench at the specification's crossing corners, doc/crossings.md, failures included).
+shortest bench at the specification's crossing corners, doc/crossings.md, failures included) and
+`make model-records` (the model's code-density INL and DNL, SNDR against frequency and
+over-range at the four corners, doc/model-records.md).
 
 ## Tools the project needs
 

@@ -475,6 +475,12 @@ ngspice in a scratch folder, the same deck before and after, on the same loaded 
   transient took 1559 s at tt and 2259 s at ff_cold (signoff sim, shared machine), about a third
   longer than the schematic, and read 1 LSB at both. Under CI load ff_cold would pass the bench's
   60-minute limit, so the converter's configuration keeps the schematics.
+- **The converter at ff_cold ran past its 60-minute limit (run H).** Its transient took 3527 s
+  where run F's took 2731 s, and the agreement's characterization did not finish inside the hour.
+  Cause: the model bench's new noise, trip-point and spread decks and stage 7's own
+  characterization run three decks at a time at each corner, so the eight cores carried more
+  work while the converter ran; a scratch model-records run also shared the last ten minutes.
+  Fix: conv's limit is 80 minutes, under the 90 that no bench may keep.
 
 ## Common mode of the stage output
 

@@ -2,35 +2,34 @@
 
 ## 1. Figures
 
-The OTA, the MDAC, the comparator and the stage that joins them are drawn (layout/core.py) and
-extracted by signoff with capacitance only. The table compares each block's main figure on the
-schematic and on the extraction at the four corners, without mismatch. Schematic figures are `signoff sim
-signoff/adc.toml BENCH` runs, extracted ones the `signoff run signoff/core.toml` of run D (the
-clean-clone `.ci/run` of commit 832025d, whose netlists the final commit keeps) and, for the threshold error, `signoff sim
-signoff/core.toml cmp_offset` on the same netlist, all of 2026-12-23. The converter's configuration
-simulates the schematics; section 3 gives its run on the extraction (signoff/pending:
-extracted_converter).
+The OTA, the MDAC, the comparator, the sampling switch and the stage that joins them are drawn
+(layout/core.py) and extracted by signoff with capacitance only. The table compares each block's
+main figure on the schematic and on the extraction at the four corners. Run H is `.ci/run` on a
+clean clone of commit 44beafe (2026-12-23): its signoff/core.toml gives the extracted figures
+without mismatch and its signoff/adc.toml the schematic ones, the residue with mismatch. The
+threshold errors without mismatch are the earlier `signoff sim ... cmp_offset` runs of the same
+day on the same comparator, and the extracted code error is run G (section 3).
 
 | Figure | View | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OTA loop phase margin, ota_pm (deg) | schematic | 81.0 | 91.3 | 96.0 | 76.7 |
-| | extracted OTA, MDAC and comparators | 82.9 | 89.9 | 94.2 | 80.1 |
-| OTA loop crossover, ota_pm (MHz) | schematic | 113 | 98 | 172 | 138 |
-| | extracted | 84 | 73 | 113 | 100 |
-| OTA gain at +/-0.25 V a side, ota_pm (dB) | schematic | 71.1 | 66.9 | 70.8 | 72.4 |
-| | extracted | 71.1 | 67.0 | 70.8 | 72.4 |
-| Comparator decision at 2 mV, cmp_delay (ns) | schematic | | 0.58 | 0.68 | |
-| | extracted | | 1.02 | 1.42 | |
+| OTA loop phase margin, ota_pm (deg) | schematic, run H | 80.8 | 89.5 | 92.8 | 77.1 |
+| | extracted, run H | 82.9 | 89.9 | 94.2 | 80.1 |
+| OTA loop crossover, ota_pm (MHz) | schematic, run H | 107 | 91 | 153 | 130 |
+| | extracted, run H | 84 | 73 | 113 | 99 |
+| OTA gain at +/-0.25 V a side, ota_pm (dB) | schematic, run H | 71.1 | 66.9 | 70.8 | 72.4 |
+| | extracted, run H | 71.1 | 67.0 | 70.8 | 72.4 |
+| Comparator decision at 2 mV, cmp_delay (ns) | schematic, run H | | 0.58 | 0.68 | |
+| | extracted, run H | | 1.02 | 1.42 | |
 | Comparator threshold error, cmp_offset, no mismatch (mV) | schematic | -0.53 | +1.15 | -0.26 | -1.01 |
 | | extracted | +0.77 | +2.31 | +11.98 | +0.56 |
-| First-stage residue error, residue, no mismatch (mV) | schematic | 0.05 | 0.15 | 0.39 | 0.07 |
-| | extracted stage | 0.32 | 1.01 | 1.77 | 0.44 |
-| Converter code error, conv (LSB) | schematic | 1 | 1 | 1 | |
-| | extracted | not run | | | |
+| First-stage residue error, residue (mV) | schematic, worst of 10 mismatch samples, run H | 0.38 | 0.51 | 0.79 | 0.55 |
+| | extracted stage, no mismatch, run H | 0.32 | 1.00 | 1.93 | 0.36 |
+| Converter code error, conv (LSB) | schematic, run H | 1 | 1 | 1 | @@CFF |
+| | extracted, run G | 1 | 1 | 2 | no result |
 
 The extracted residue is larger than the schematic's at the slow corners. The drawn stage
-carries 2.6 pF of wiring, and at ss_cold its comparators trip at +145.6 and -146.4 mV, so one of
-the 24 even levels (-145.8 mV) lies 0.6 mV from a trip point: the decision there is the slowest
+carries 2.6 pF of wiring, and at ss_cold its comparators trip at +146.5 and -147.3 mV, so one of
+the 24 even levels (-145.3 mV) lies 2 mV from a trip point: the decision there is the slowest
 of the run and leaves the OTA the least time, and that level is the worst one. The extracted loop crosses lower because the drawn wiring adds to the summing nodes and the
 outputs, so its phase margin rises at three corners. The comparator decides more slowly because
 its mirror-symmetric latch carries about 5 fF on each integration node, against 2 to 3 fF before.
@@ -41,14 +40,15 @@ still settling when the bench's latch clock rises 0.5 ns after pa (the clock gen
 ## 2. Drawn cells
 
 The areas and wiring capacitances are signoff's figures (CELL.area_um2 from lvs, CELL.wiring_fF
-from pex) from the same run.
+from pex) from run H.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|
 | ota | 63.2 x 50.8 | 3208.5 | 571.6 |
-| mdac | 88.4 x 65.4 | 5786.2 | 1286.3 |
+| mdac | 92.4 x 65.4 | 6044.0 | 1329.4 |
 | cmp | 21.3 x 20.2 | 430.2 | 157.2 |
-| stage | 111.2 x 159.6 | 17743.6 | 2570.4 |
+| mdac_bsw | 19.5 x 14.1 | 275.2 | 93.9 |
+| stage | 111.2 x 159.6 | 17743.6 | 2612.7 |
 
 doc/layout_cells.png shows the three leaf cells and doc/layout_stage.png the stage
 (`python3 layout/plot.py` after `make layout`).
