@@ -56,7 +56,7 @@ failed at ff_cold and ss_cold.
 | Row (limit) | Figure | Source, run |
 |---|---|---|
 | conv_tt: code error at typical (<= 1 LSB) | **1 LSB** | schematic, run H |
-| conv: code error at every corner (<= 2 LSB) | **1 LSB** at tt, ss_hot, ss_cold; ff_cold @@CFF | schematic, run H; ff_cold @@CFFRUN |
+| conv: code error at every corner (<= 2 LSB) | **1 LSB** at tt, ss_hot, ss_cold; ff_cold no value (time-out) | schematic, run H |
 | code11: stage codes of 11 (0) | **0** at tt, ss_hot, ss_cold | schematic, run H |
 | power: supply power at typical, 25 MS/s (<= 17 mW) | **7.89 mW** (logic 0.15 mW more: 8.04 mW for the IP) | schematic, run H; logic from the flow |
 | residue: first-stage residue error, 10 mismatch samples a corner (<= 2 mV) | **0.79 mV** worst (ss_cold sample 5) | schematic, run H |

@@ -83,7 +83,7 @@ unless marked extracted; mismatch rows give the worst of their seeded samples.
 
 | Figure | View | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| code error against ideal, 100-sample sine (LSB) | schematic | 1 | 1 | 1 | @@CFF | 2 (tt 1) |
+| code error against ideal, 100-sample sine (LSB) | schematic | 1 | 1 | 1 | no value | 2 (tt 1) |
 | held-sample lag, lag_ns (ns) | schematic | 0.24 | 0.38 | 0.35 | 0.16 | |
 | supply power, 25 MS/s (mW) | schematic | 7.89 | 6.11 | 6.59 | 10.32 | 17 at tt |
 | first-stage residue error, worst of 10 mismatch samples (mV) | schematic | 0.38 | 0.51 | 0.79 | 0.55 | 2 |
@@ -205,7 +205,13 @@ The following are unmet in this version, each a row of signoff/pending.
   machine cannot land the run in 120 minutes.
 - At the crossing ss, 1.9 V, -20 C the bootstrapped switches hold the 1.95 V device range by
   0.3 mV on the schematic and exceed it by 18 mV for 0.16 ns on the extraction.
+- The model's long records (doc/model-records.md) have no ff_cold record: that corner's
+  characterization stopped because stage 1's codes differed between its 25 ns and long runs.
+  At tt, ss_hot and ss_cold the code-density INL stays within 0.07 LSB and the DNL within
+  0.06 LSB, the SNDR within 0.2 dB of 49.96 dB up to Nyquist at 25 MS/s, and a sine 10% beyond
+  full scale clamps at 0 and 255 without a wrap.
 - A 10x slip of the comparator's latch tail still decides in under 2 ns, so no row catches it.
 - In run H the converter at ff_cold ran past the bench's limit of that commit (60 minutes; its
   transient took 3527 s on the loaded machine), so that corner's code error, code-11 count and
-  model agreement come from a separate run (section 4). The limit is now 80 minutes.
+  model agreement have no value in it. The limit is now 80 minutes; a lone run of that corner
+  under the new limit had not finished when this datasheet was written.

@@ -24,7 +24,7 @@ day on the same comparator, and the extracted code error is run G (section 3).
 | | extracted | +0.77 | +2.31 | +11.98 | +0.56 |
 | First-stage residue error, residue (mV) | schematic, worst of 10 mismatch samples, run H | 0.38 | 0.51 | 0.79 | 0.55 |
 | | extracted stage, no mismatch, run H | 0.32 | 1.00 | 1.93 | 0.36 |
-| Converter code error, conv (LSB) | schematic, run H | 1 | 1 | 1 | @@CFF |
+| Converter code error, conv (LSB) | schematic, run H | 1 | 1 | 1 | no value (time-out) |
 | | extracted, run G | 1 | 1 | 2 | no result |
 
 The extracted residue is larger than the schematic's at the slow corners. The drawn stage
