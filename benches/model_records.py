@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import glob
-import inspect
 import json
 import math
 import os
@@ -70,20 +69,11 @@ def listed(values):
 
 
 def characterize(work, header, netlist, vdd, temp):
-    """Parameters at both rates in work/char25 and work/char40, by rate."""
+    """Parameters at both rates in work/char25 and work/char40, by rate; the rates share their
+    long run, trip points, on-resistance and noise decks."""
     folders = {f"char{rate}": period for rate, period in RATES.items()}
-
-    # the rates share their long run, trip points, on-resistance and noise decks where
-    # char.py offers it, which halves the corner's time
-    both = getattr(char, "characterize_rates", None)
-    if both is not None and "jobs" in inspect.signature(both).parameters:
-        result = both(work, header, netlist, vdd, temp, folders, jobs=CHAR_JOBS)
-        return {rate: result[f"char{rate}"] for rate in RATES}
-
-    options = {"jobs": CHAR_JOBS} if "jobs" in inspect.signature(char.characterize).parameters else {}
-    return {rate: char.characterize(os.path.join(work, folder), header, netlist, vdd, temp,
-                                    period, **options)
-            for (folder, period), rate in zip(folders.items(), RATES)}
+    result = char.characterize_rates(work, header, netlist, vdd, temp, folders, jobs=CHAR_JOBS)
+    return {rate: result[f"char{rate}"] for rate in RATES}
 
 
 def model_runs(vvp, work, record):

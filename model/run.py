@@ -17,6 +17,7 @@ from benches import deck  # noqa: E402
 from measure import spectrum  # noqa: E402
 from measure.codes import MeasureError  # noqa: E402
 from model.char import char  # noqa: E402
+from model.char.char import write_params  # noqa: E402
 
 # coherent tone near 12.1 MHz at 25 MS/s, the same fraction of the rate at 40 MS/s
 N, M, AMPL = 4096, 1983, 0.495
@@ -113,13 +114,6 @@ def check_noise(params):
         value = params.get(f"n{k}")
         if value is None or not math.isfinite(value) or value <= 0:
             raise MeasureError(f"stage {k} has no usable noise figure ({value})")
-
-
-def write_params(path, params):
-    with open(path, "w") as f:
-        for k, v in params.items():
-            f.write(f"{k} {v:.9g}\n")
-    return path
 
 
 def tone_sndr(vvp, params_path, out, fs, noise):

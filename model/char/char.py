@@ -288,6 +288,14 @@ def _period_run(tper):
     return f"stage_{tper * 1e9:g}ns"
 
 
+def write_params(path, params):
+    """The model's parameter file: one `name value` line each; returns its path."""
+    with open(path, "w") as f:
+        for k, v in params.items():
+            f.write(f"{k} {v:.9g}\n")
+    return path
+
+
 def characterize_rates(work, header, netlist, vdd, temp_c, periods, jobs=3):
     """Parameters at each clock period of periods ({folder: seconds}), written to
     work/folder/model.params; the long run, trip points, on-resistance and noise serve them all."""
@@ -363,9 +371,7 @@ def characterize_rates(work, header, netlist, vdd, temp_c, periods, jobs=3):
         if bad:
             raise MeasureError(f"characterization gave no number for {', '.join(bad)}")
         os.makedirs(os.path.join(work, folder), exist_ok=True)
-        with open(os.path.join(work, folder, "model.params"), "w") as f:
-            for k, v in params.items():
-                f.write(f"{k} {v:.9g}\n")
+        write_params(os.path.join(work, folder, "model.params"), params)
         result[folder] = dict(params, **figures)
     result["seconds"] = seconds
     return result
